@@ -1,0 +1,56 @@
+* ----------------------------------------------------------------------------
+* drive.inc  supply, clocks, baseband and balun around the upconverter
+* ----------------------------------------------------------------------------
+
+.include "../circuits/upconverter.sp"
+
+.param fbb   = {782e6/86}
+.param tbb   = {86/782e6}
+.param t3    = {1/(3*782e6)}
+.param edge  = 25p
+
+* supply, shared by the IP and the balun centre tap
+Vdd vdd 0 {vdd}
+
+xdut bbi_p bbi_n bbq_p bbq_n vcm ck3i_p ck3i_n ck3q_p ck3q_n rf_p rf_n vdd 0 upconverter
+
+* 3xLO clocks through 100 ohm, ck3q a quarter period late
+* Each negative clock is its positive one inverted, with the same timing.
+* Edges computed as t3/2 offsets land a rounding error away from the other
+* clock's edges, and the solver then stops on a timestep too small.
+Vci_p ci_p 0 pulse(0     {vdd} {edge}        {edge} {edge} {t3/2-edge} {t3})
+Vci_n ci_n 0 pulse({vdd} 0     {edge}        {edge} {edge} {t3/2-edge} {t3})
+Vcq_p cq_p 0 pulse(0     {vdd} {edge+t3/4}   {edge} {edge} {t3/2-edge} {t3})
+Vcq_n cq_n 0 pulse({vdd} 0     {edge+t3/4}   {edge} {edge} {t3/2-edge} {t3})
+Rci_p ci_p ck3i_p 100
+Rci_n ci_n ck3i_n 100
+Rcq_p cq_p ck3q_p 100
+Rcq_n cq_n ck3q_n 100
+
+* baseband, floating on vcm through 50 ohm a pin
+* I = A cos(wt) and Q = +A sin(wt) is a positive-frequency tone, so the wanted
+* line is the upper sideband at fLO + fBB.
+Bi_p si_p vcm v = v(amp)/2*cos(2*pi*fbb*time)
+Bi_n si_n vcm v = -v(amp)/2*cos(2*pi*fbb*time)
+Bq_p sq_p vcm v = v(amp)/2*sin(2*pi*fbb*time)
+Bq_n sq_n vcm v = -v(amp)/2*sin(2*pi*fbb*time)
+Ri_p si_p bbi_p 50
+Ri_n si_n bbi_n 50
+Rq_p sq_p bbq_p 50
+Rq_n sq_n bbq_n 50
+
+* balun, 400 nH centre-tapped primary, 100 nH secondary, Q 20 at 782 MHz
+* Two 101 nH halves at k = 0.98 make the 400 nH primary.
+Lp1 rf_p tap 101n
+Lp2 tap  rf_n 101n
+Ls  out_p out_n 100n
+K12 Lp1 Lp2 0.98
+K1s Lp1 Ls  0.95
+K2s Lp2 Ls  0.95
+Rqp rf_p  rf_n  39.3k
+Rqs out_p out_n 9.83k
+Vtap tap vdd 0
+
+* amplifier input, 100 ohm differential
+Rl_p out_p 0 50
+Rl_n out_n 0 50

@@ -1,0 +1,119 @@
+=================================
+Upconverter design review record
+=================================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it at the worst corner of each element. A second set of cases was
+read from the plan and the specification later, and was checked by simulation
+where a circuit existed. The table gives each fault that was shown, its
+severity, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gap and phase lines that switch at the same instant cross at VDD/2
+       (0.54 V at ss_m40C_1v08), so the transconductor drain is pulled below
+       its headroom and the device enters triode at each of four handovers a
+       period.
+     - Serious
+     - Make-before-break LO lines crossing at or above VDD - 0.15 V, widths
+       taken crossing to crossing.
+     - lo bench, crossing_drop_v at every corner. tone bench, vds_margin_v.
+   * - R2
+     - With a 0.5 V load drop the switches and dump halves leave saturation at
+       the lowest threshold, and CIM3 rises to about -45 dBc.
+     - Serious
+     - Load drop of at most 0.3 V, judged at ff_85C_1v32, and the gain moved
+       into the output driver.
+     - tone bench, vds_margin_v and the cim3 row at every corner.
+   * - R3
+     - The transconductor has 0.02 V of VDS above VDSAT at ss_m40C_1v08 and
+       is in triode on the crest at -6 dBm.
+     - Serious
+     - Headroom budgeted per element at its own worst corner, transconductor
+       at gm/ID about 14.
+     - vds_margin_v, and the op1db and cim3 rows at every corner.
+   * - R4
+     - A driver transconductance referred to rsil falls with temperature and
+       process, and the gain drops to about 5.4 dB at sf_85C_1v08.
+     - Serious
+     - Reference resistor and driver degeneration in rppd, gain target 11 dB
+       at tt.
+     - gain row at every corner.
+   * - R5
+     - Steps fixed in input amplitude do not bracket -6 dBm or the 1 dB point
+       at the high-gain corners.
+     - Serious
+     - Steps at linear outputs of -10 to +5 dBm at tt. A level that no two
+       steps bracket prints a failing value, never an extrapolation.
+     - Tests of the sideband code with unbracketed records. tone bench at
+       every corner.
+   * - R6
+     - The TSPC flip-flop falls one stage after it rises, and the 10 to 20 ps
+       difference widens all four phases alike, giving a 3LO line near
+       -31 dBc.
+     - Serious
+     - 3 ps width budget including this difference, matched stages for both
+       edges in each line's last stage.
+     - lo bench, width_err_ps at every corner. lo3_stretch row.
+   * - R7
+     - A retiming path of 60 degrees fails setup at the slow corner, and one
+       flip-flop sampled the counter on the edge that changes it.
+     - Serious
+     - Counter on ck3q_p and the chain lo_ip, lo_qp, lo_in, lo_qn, each with
+       90 degrees of setup and 30 degrees plus a clock-to-output of hold.
+     - lo bench, setup_slack_ps and hold_slack_ps at every corner, with a
+       copy clocked at 5 % duty error.
+   * - R8
+     - Unequal clock and flip-flop loads put about 5.5 ps of systematic skew
+       on I against Q.
+     - Moderate
+     - Equal loads on the four clocks and four flip-flop outputs, dummy
+       inputs where needed.
+     - lo bench, skew_ps at tt (1 ps) and every corner (5 ps). irr row.
+   * - R9
+     - During a gap the two dump halves switch a conductance between the load
+       nodes at 4fLO, which moves the wanted signal to 3fLO - fBB at -30 to
+       -36 dBc for 2.5 to 5 kOhm a half.
+     - Serious
+     - At least 25 kOhm a half at tt, by longer channels on switches and dumps
+       alike.
+     - tone bench, lo3_dbc and the lo3_stretch row. The core bench's
+       3fLO - fBB line comes with the drawn core.
+   * - R10
+     - A start-up figure taken against the final current passes a dead
+       reference, whose final current is leakage.
+     - Serious
+     - Settling judged against the current that the sizing gives at each
+       corner, and the run length printed when the final current is more
+       than 20 % off.
+     - startup row at every corner, and the planted start-up fault.
+   * - R11
+     - Offsets of the two paths add in quadrature and 1.7 mV a path gives
+       -29.9 dBc of LO feedthrough. The CPU plan of 200 CPU-minutes does not
+       fit a 2-core machine.
+     - Moderate
+     - 1.5 mV a path in the worst sample. The imbalance bench is one step
+       near -6 dBm, and the whole CI run is held to 160 CPU-minutes.
+     - loft row, and the CPU time of each CI run.
+   * - Q1
+     - With I and Q paths wired alike, the output is I cos + Q sin, so a
+       baseband with I = cos and Q = +sin (a positive-frequency tone) comes
+       out on the lower sideband. A bench that drives Q = -sin would pass
+       every row while every LTE spectrum is mirrored in the handset.
+     - Serious
+     - The Q quad takes lo_qn on its lo_p input and lo_qp on its lo_n input,
+       so the output is I cos - Q sin. The benches drive I = cos and Q = +sin
+       and take the upper sideband as wanted.
+     - function_tt and function rows (the wanted upper sideband over the
+       image), and the swapped-sideband test of the sideband code.

@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------------
+# test_startup_post.py  settling time on known start-up records
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from upmixer import startup_post
+
+REFERENCE_UA = 25.0
+VDD = 1.2
+RAMP_END = 100e-6
+STOP = 105e-6
+
+
+def write_case(folder, fast_rise=0.5e-6, slow_rise=0.2e-6, fast_final=1.0, slow_final=1.0,
+               stop=STOP, span=True, corner="tt", fast_shape=None):
+    """Writes a record, its span file and a reference file; currents rise linearly after the ramps."""
+    time = np.concatenate([np.linspace(0, RAMP_END - 20e-9, 2000), np.arange(RAMP_END - 10e-9, stop + 0.5e-9, 1e-9)])
+    fast_supply = VDD * np.clip((time - (RAMP_END - 10e-9)) / 10e-9, 0, 1)
+    slow_supply = VDD * np.clip(time / RAMP_END, 0, 1)
+    after = np.clip(time - RAMP_END, 0, None)
+    fast = REFERENCE_UA * 1e-6 * fast_final * np.clip(after / fast_rise, 0, 1)
+    slow = REFERENCE_UA * 1e-6 * slow_final * np.clip(after / slow_rise, 0, 1)
+    if fast_shape is not None:
+        fast = fast_shape(time, after)
+    columns = []
+    for column in (fast_supply, slow_supply, fast, slow):
+        columns += [time, column]
+    np.savetxt(folder / startup_post.RECORD, np.column_stack(columns), fmt="%.9e")
+    if span:
+        (folder / startup_post.SPAN).write_text(f"{RAMP_END:g} {STOP:g}\n")
+    reference = folder / "reference.toml"
+    reference.write_text(f"[{corner}]\nloop_ua = 24.8\nprobe_ua = {REFERENCE_UA}\n")
+    return reference
+
+
+def run(folder, reference, monkeypatch, corner="tt"):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    return startup_post.main([str(folder), str(reference)])
+
+
+def figure(capsys):
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_us = ")]
+    assert len(lines) == 1
+    return float(lines[0].split(" = ")[1])
+
+
+# ----------------------------------------------------------------------------
+# Known settling times
+# ----------------------------------------------------------------------------
+
+def test_known_settle_time(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path, fast_rise=0.5e-6, slow_rise=0.2e-6)
+    assert run(tmp_path, reference, monkeypatch) == 0
+    # within 2 % once the linear rise passes 98 %
+    assert figure(capsys) == pytest.approx(0.49, abs=0.002)
+
+
+@pytest.mark.parametrize("fast_rise, slow_rise", [(0.3e-6, 1.2e-6), (1.2e-6, 0.3e-6)])
+def test_worst_copy_in_both_orders(tmp_path, monkeypatch, capsys, fast_rise, slow_rise):
+    reference = write_case(tmp_path, fast_rise=fast_rise, slow_rise=slow_rise)
+    assert run(tmp_path, reference, monkeypatch) == 0
+    assert figure(capsys) == pytest.approx(0.98 * 1.2, abs=0.002)
+
+
+def test_leaving_the_band_restarts_the_count(tmp_path, monkeypatch, capsys):
+    def overshoot(time, after):
+        current = np.full_like(time, REFERENCE_UA * 1e-6)
+        current[after <= 0] = 0
+        current[(after > 0.6e-6) & (after < 0.9e-6)] *= 1.05
+        return current
+
+    reference = write_case(tmp_path, slow_rise=0.1e-6, fast_shape=overshoot)
+    assert run(tmp_path, reference, monkeypatch) == 0
+    assert figure(capsys) == pytest.approx(0.9, abs=0.002)
+
+
+def test_settled_before_the_ramp_end_is_zero(tmp_path, monkeypatch, capsys):
+    def early(time, after):
+        return np.full_like(time, REFERENCE_UA * 1e-6)
+
+    reference = write_case(tmp_path, slow_rise=1e-12, fast_shape=early)
+    assert run(tmp_path, reference, monkeypatch) == 0
+    assert figure(capsys) == pytest.approx(0.0, abs=0.002)
+
+
+# ----------------------------------------------------------------------------
+# Wrong final current
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fast_final, slow_final", [(1.3, 1.0), (1.0, 0.0), (0.9, 1.0)])
+def test_wrong_final_current_prints_run_length(tmp_path, monkeypatch, capsys, fast_final, slow_final):
+    reference = write_case(tmp_path, fast_final=fast_final, slow_final=slow_final)
+    assert run(tmp_path, reference, monkeypatch) == 0
+    assert figure(capsys) == pytest.approx((STOP - RAMP_END) * 1e6, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+
+def no_figure(capsys):
+    return "settle_us" not in capsys.readouterr().out
+
+
+def test_missing_record_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path)
+    (tmp_path / startup_post.RECORD).unlink()
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)
+
+
+def test_missing_span_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path, span=False)
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)
+
+
+def test_truncated_record_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path, stop=STOP - 2e-6)
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)
+
+
+def test_cut_last_line_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path)
+    path = tmp_path / startup_post.RECORD
+    text = path.read_text()
+    path.write_text(text[: len(text) - 40])
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)
+
+
+def test_garbled_line_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path)
+    path = tmp_path / startup_post.RECORD
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)
+
+
+def test_unknown_corner_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path, corner="tt")
+    assert run(tmp_path, reference, monkeypatch, corner="ss_unlisted") != 0
+    assert no_figure(capsys)
+
+
+def test_supply_that_never_ramps_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path)
+    path = tmp_path / startup_post.RECORD
+    data = np.loadtxt(path)
+    data[:, 3] = VDD
+    np.savetxt(path, data, fmt="%.9e")
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# sizing_driver.py  output driver sizes from gm/ID tables and the bench
+# ----------------------------------------------------------------------------
+"""Derives the output driver's sizes and trims its degeneration for the gain.
+
+Usage: python3 -m upmixer.sizing_driver
+"""
+
+import re
+import sys
+
+from upmixer import gmid, kit
+from upmixer.sizing_bias import device, microns
+
+DRIVER = kit.ROOT / "circuits" / "out_driver.sp"
+BENCH = kit.ROOT / "benches" / "driver.sp"
+
+# targets
+TAIL_A = 6e-3
+INPUT_GM_ID, INPUT_LENGTH_UM = 10.0, 0.13
+TAIL_GM_ID, TAIL_LENGTH_UM = 14.0, 0.25
+CASCODE_GM_ID, CASCODE_LENGTH_UM = 13.8, 0.13
+FINGERS = 120
+GAIN_TT_DB = 11.8
+GAIN_SLOW_HOT_DB = 10.0
+INPUT_VDS_V, TAIL_VDS_V, CASCODE_VSB_V = 0.37, 0.29, 0.66
+
+
+# ----------------------------------------------------------------------------
+# Device widths
+# ----------------------------------------------------------------------------
+
+def width_um(gm_id, length_um, vds, vsb):
+    table = gmid.sweep("tt", lengths_um=(length_um,), vds=vds, vsb=vsb)[length_um]
+    return TAIL_A / gmid.at(table, "gm_id", gm_id, "id_w") * 1e6
+
+
+def widths():
+    rows = [
+        ("XM1 input", width_um(INPUT_GM_ID, INPUT_LENGTH_UM, INPUT_VDS_V, TAIL_VDS_V), INPUT_LENGTH_UM, INPUT_GM_ID),
+        ("XM3 tail", width_um(TAIL_GM_ID, TAIL_LENGTH_UM, TAIL_VDS_V, 0.0), TAIL_LENGTH_UM, TAIL_GM_ID),
+        ("XM5 cascode", width_um(CASCODE_GM_ID, CASCODE_LENGTH_UM, 0.4, CASCODE_VSB_V), CASCODE_LENGTH_UM, CASCODE_GM_ID),
+    ]
+    for name, width, length, gm_id in rows:
+        _, _, found = device(DRIVER, name.split()[0])
+        print(f"{name:12s} W = {width:6.0f} um at L = {length} um, gm/ID {gm_id:g}; "
+              f"out_driver.sp has {found['w']} in {found['ng']} fingers")
+
+
+# ----------------------------------------------------------------------------
+# Bench runs
+# ----------------------------------------------------------------------------
+
+def bench(corner, degeneration_um=None):
+    driver = DRIVER.read_text()
+    if degeneration_um is not None:
+        driver = re.sub(r"(?m)^(XR3 .* l=)\S+", rf"\g<1>{degeneration_um:.3f}u", driver)
+    folder = kit.ROOT / "build" / "sizing" / f"driver_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "out_driver.sp").write_text(driver)
+    text = BENCH.read_text().split("\n", 1)[1]
+    text = text.replace('.include "../circuits/out_driver.sp"', f'.include "{folder}/out_driver.sp"')
+    text = text.replace('.include "../circuits/', f'.include "{kit.ROOT}/circuits/')
+    return kit.run(text, corner, folder)
+
+
+def trim_degeneration():
+    """Bisects the length of XR3 for the typical gain; gain falls as it grows."""
+    low, high = 0.2, 4.0
+    for _ in range(10):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if bench("tt", middle)["gain_db"] > GAIN_TT_DB else (low, middle)
+    return 0.5 * (low + high)
+
+
+def main():
+    widths()
+    length_um = trim_degeneration()
+    _, _, found = device(DRIVER, "XR3")
+    print(f"XR3 degeneration rppd w = {found['w']}, l = {length_um:.2f} um for {GAIN_TT_DB} dB at tt; "
+          f"out_driver.sp has l = {found['l']}")
+
+    print(f"{'corner':14s} {'gain dB':>8s} {'coupling dB':>12s} {'Cin fF':>7s} {'tail mA':>8s} "
+          f"{'input sat V':>12s} {'tail sat V':>11s}")
+    for corner in kit.corners():
+        figures = bench(corner)
+        print(f"{corner:14s} {figures['gain_db']:8.2f} {figures['coupling_db']:12.2f} {figures['cin_ff']:7.0f} "
+              f"{figures['tail_ma']:8.2f} {figures['in_sat_v']:12.3f} {figures['tail_sat_v']:11.3f}")
+        if corner == "sf_85C_1v08" and figures["gain_db"] < GAIN_SLOW_HOT_DB:
+            print(f"gain at {corner} is below {GAIN_SLOW_HOT_DB} dB")
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
