@@ -90,3 +90,20 @@ negative clock is now the positive one inverted, with the same timing.
 The tone run with the transistor LO generator took 32 CPU-minutes at tt, against
 a budget of 18. A run with a 5 ps maximum step was no faster, because the step
 is set by the LO edges and not by the limit. Not fixed.
+
+## 5 LO generator
+
+### 5.1 Flip-flop output rises earlier than it falls
+
+A TSPC flip-flop with a 2 um output-latch pull-down rose 56 ps earlier than it
+fell at tt, because its fall passes through the precharged node first. A 1 um
+pull-down cut the difference to 13 ps at tt but left 19 ps at sf_85C_1v08, and
+0.6 um overshot by 31 ps. A skew set by one device size does not hold the 3 ps
+width budget over the corners, so each line's last stage is an OR of the line
+and its own delayed copy, and both edges of a phase and of a gap pass through
+stages of the same kind.
+
+### 5.2 Control-block names in the lo bench
+
+In ngspice control code, "$copy.node" is read as the variable copy.node. Names
+are built as $prefix$suffix with the suffix set to ".node".
