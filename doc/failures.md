@@ -91,6 +91,12 @@ The tone run with the transistor LO generator took 32 CPU-minutes at tt, against
 a budget of 18. A run with a 5 ps maximum step was no faster, because the step
 is set by the LO edges and not by the limit. Not fixed.
 
+### 4.3 Tone run stopped by the run time-out
+
+In the first CI run, the tone bench at tt was stopped by the sign-off's
+30-minute time-out of a run, so no tone row had a figure. The bench now has a
+90-minute time-out of its own. The CPU time is still over its budget (4.2).
+
 ## 5 LO generator
 
 ### 5.1 Flip-flop output rises earlier than it falls
@@ -107,3 +113,43 @@ stages of the same kind.
 
 In ngspice control code, "$copy.node" is read as the variable copy.node. Names
 are built as $prefix$suffix with the suffix set to ".node".
+
+### 5.3 Phase and gap widths off by 30 ps at ss_m40C_1v08
+
+At ss_m40C_1v08 the phase lines hold for 455 ps and the gaps for 183 ps,
+against 426 ps and 213 ps, while tt is within 1.1 ps (lo bench). Each handover
+is timed by one flip-flop edge through two different paths: a phase falls
+through four inverters and rises through two, and a gap rises through the
+stacked pull-up of its NOR and falls through its pull-down and four inverters.
+The NOR pull-down width that equalises the two at tt does not track the slow
+stacked PMOS at the cold low-supply corner. Not fixed. A fix must time the
+phase and the gap of every handover through stages of the same kind.
+
+### 5.4 Gap pulse lost with a 5 % clock duty error at ss_m40C_1v08
+
+With a 45 % or 55 % duty 3xLO clock, the lo bench at ss_m40C_1v08 never reaches
+the right phase pattern, because one of the two gap pulses of each path is
+lost. The retiming flip-flops rise earlier than they fall at this corner, so
+their outputs stay high for 483 ps instead of 426 ps, and both I outputs are
+low together for only 157 ps. The duty error moves the negative-clock outputs
+by 21 ps and cuts one of these intervals to 132 ps, which the NOR's stacked
+pull-up does not turn into a gap pulse at the cold low-supply corner. Setup
+slack stays positive (21 ps at least). Not fixed. The fix is the same as for
+5.1 and 5.3: the gap must not depend on the flip-flop's rise and fall being
+equal.
+
+### 5.5 Image rejection of 32.5 dB in a mismatch sample
+
+The imbalance bench gave 32.5 dB of image rejection in mismatch sample 1 at tt,
+against 35 dB. The same sample, rerun with the LO lines saved, showed a Q/I
+phase error of 1.5 degrees in the lines' fundamentals and handover skews up to
+20 ps. In scratch runs of the lo bench with mismatch at tt (eight seeds), the
+phase error was 3.9 ps rms and 9.1 ps at worst. It builds up along the path
+from the clock receivers through the flip-flops and the phase inverters to the
+line drivers. Four times wider delay inverters and twice wider flip-flops
+left the worst case at 8.2 and 7.8 ps. With the kit's 2 nm length mismatch set
+to zero, the rms fell to 2.7 ps, so the length mismatch of the minimum-length
+devices, which does not scale with width, gives about half of the error. Not
+fixed. The LO generator needs fewer stages between the common clock and the
+lines, or longer channels on them.
+
