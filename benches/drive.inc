@@ -9,6 +9,10 @@
 .param t3    = {1/(3*782e6)}
 .param edge  = 25p
 
+* The flip-flops' dynamic nodes float at DC, and the operating point fails at
+* ss_m40C_1v08 without a path to ground. 1 Tohm per node adds 1 pA/V.
+.option rshunt=1e12
+
 * supply, shared by the IP and the balun centre tap
 Vdd vdd 0 {vdd}
 

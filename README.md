@@ -18,31 +18,45 @@ bias ─▶ driver tails and gate bias, vcm (baseband common mode)
 
 ## 1 Results
 
-The figures below are from the schematic at the typical corner (tt). The
-tone figures come from one run of benches/tone.sp through ngspice on the kit's
-tt models (2 ps maximum step, 32 CPU-minutes), the LO figures from
-`signoff sim signoff/upconverter.toml lo --corner tt`, and the start-up figure
-from `signoff sim signoff/upconverter.toml startup --corner tt`. The other
-corners and the mismatch samples have not been run on this version as a whole.
+All figures are from the schematic. The corner and mismatch figures come from
+the sign-off run of CI (`make check`) on commit d8bd7e2, except the tone at
+ss_m40C_1v08, whose operating point failed there. That one comes from a run of
+the same deck with the DC shunt that the benches now carry. The CI run took 81
+minutes on 8 cores and 406 CPU-minutes.
 
-| Figure | tt, schematic | Limit |
-|---|---|---|
-| SSB conversion gain at 100 mVpp | 8.67 dB | at least 6 dB |
-| Wanted over image at 100 mVpp | 68.0 dB | at least 20 dB |
-| CIM3 at -6 dBm | -65.6 dBc | at most -50 dBc |
-| 3fLO - fBB at -6 dBm | -38.2 dBc | at most -45 dBc (stretch) |
-| Image rejection at -6 dBm, no mismatch | 67.9 dB | at least 35 dB |
-| LO feedthrough at -6 dBm, no mismatch | -103 dBc | at most -30 dBc |
-| Output 1 dB compression | +2.53 dBm | at least -3 dBm |
-| Supply power | 27.3 mW | at most 40 mW |
-| Transconductor VDS - VDSAT, worst | 0.252 V | |
-| LO width error | 1.11 ps | at most 3 ps |
-| LO I/Q skew | 0.76 ps | at most 1 ps |
-| LO crossing below vdd | 0.0095 V | at most 0.15 V |
-| Retiming setup and hold slack | 122.6 ps, 129.7 ps | at least 0 |
-| LO start from the worst counter state | 2 cycles | at most 4 |
-| LO generator power | 6.69 mW | |
-| Reference settling after power-up | 0.32 us | at most 2 us |
+The whole upconverter gives the following figures in the tone bench.
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| SSB gain at 100 mVpp (dB) | 8.66 | 7.37 | 5.21 | 6.72 | 9.84 | at least 6 |
+| Wanted over image at 100 mVpp (dB) | 60.4 | 48.9 | 61.0 | 60.8 | 64.0 | at least 20 |
+| CIM3 at -6 dBm (dBc) | -64.9 | -55.5 | -58.4 | -68.2 | -63.2 | at most -50 |
+| 3fLO - fBB at -6 dBm (dBc) | -43.9 | -28.1 | -43.4 | -35.3 | -46.0 | at most -45 (stretch) |
+| Output 1 dB compression (dBm) | +2.59 | +2.07 | above +0.63 | +2.04 | +3.21 | at least -3 |
+| Supply power (mW) | 26.9 | | | | | at most 40 |
+
+Where no step reached 1 dB of compression, the table gives the top step's
+output as a bound. The eight mismatch samples of the imbalance bench at tt
+give an image rejection of 32.5 to 52.5 dB (limit at least 35 dB) and an LO
+feedthrough of -51.1 to -37.0 dBc (limit at most -30 dBc).
+
+The LO generator bench gives the following figures.
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| Width error (ps) | 1.11 | 32.5 | 6.45 | 1.04 | 2.21 | at most 3 |
+| I/Q skew (ps) | 0.76 | 1.34 | 0.93 | 0.76 | 0.78 | at most 1 at tt, 5 elsewhere |
+| Crossing below vdd (V) | 0.010 | 0.016 | 0.006 | 0.022 | 0.015 | at most 0.15 |
+| Setup slack (ps) | 122.6 | 21.1 | 83.9 | 172.3 | 178.5 | at least 0 |
+| Hold slack (ps) | 129.8 | 150.4 | 136.0 | 117.8 | 111.8 | at least 0 |
+| Start from the worst state (cycles) | 2 | 6 | 2 | 2 | 2 | at most 4 |
+
+The reference current settles within 0.22 to 0.40 us of the slower supply
+ramp at every corner (limit 2 us). In the core bench, with an ideal LO, the
+quad switches keep 0.021 V of VDS - VDSAT at tt but lose 0.092 V at
+sf_85C_1v08, and a dump half gives 3.24 kOhm at tt against 25 kOhm.
+signoff/pending lists every row still missed, with its reason, and
+doc/failures.md the causes found so far.
 
 ## 2 Use
 

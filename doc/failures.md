@@ -87,15 +87,26 @@ negative clock is now the positive one inverted, with the same timing.
 
 ### 4.2 Tone run over its CPU budget
 
-The tone run with the transistor LO generator took 32 CPU-minutes at tt, against
-a budget of 18. A run with a 5 ps maximum step was no faster, because the step
-is set by the LO edges and not by the limit. Not fixed.
+The tone run with the transistor LO generator took 32 CPU-minutes at tt alone,
+against a budget of 18, and 67 to 77 CPU-minutes a corner in a CI run with
+eight runs at once. A run with a 5 ps maximum step was no faster, because the
+step is set by the LO edges and not by the limit. The model evaluation of the
+234 transistors, 193 of them in the LO generator, took 89 % of the time in a
+20 ns test run. Not fixed.
 
 ### 4.3 Tone run stopped by the run time-out
 
 In the first CI run, the tone bench at tt was stopped by the sign-off's
 30-minute time-out of a run, so no tone row had a figure. The bench now has a
-90-minute time-out of its own. The CPU time is still over its budget (4.2).
+150-minute time-out of its own. The CPU time is still over its budget (4.2).
+
+### 4.4 Tone operating point failed at ss_m40C_1v08
+
+The tone bench stopped at ss_m40C_1v08 with "timestep too small" at the
+initial time point, on a clock receiver node. The flip-flops' dynamic nodes
+have no DC path, as in the lo bench, where a 1 Tohm shunt on every node had
+fixed it. The shunt is now set in the common part of the tone and imbalance
+benches.
 
 ## 5 LO generator
 
@@ -153,3 +164,12 @@ devices, which does not scale with width, gives about half of the error. Not
 fixed. The LO generator needs fewer stages between the common clock and the
 lines, or longer channels on them.
 
+## 6 Whole circuit
+
+### 6.1 Conversion gain of 5.2 dB at sf_85C_1v08
+
+The tone bench in the CI run gave an SSB gain of 8.66 dB at tt but 5.21 dB at
+sf_85C_1v08 and 6.72 dB at ff_85C_1v32, against 6 dB. Both hot corners lose
+gain, and the slow low-supply one most. The split of the loss between the
+transconductor, the loads and the output driver has not been measured yet.
+Not fixed.
