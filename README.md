@@ -18,11 +18,9 @@ bias ─▶ driver tails and gate bias, vcm (baseband common mode)
 
 ## 1 Results
 
-All figures are from the schematic. The corner and mismatch figures come from
-the sign-off run of CI (`make check`) on commit d8bd7e2, except the tone at
-ss_m40C_1v08, whose operating point failed there. That one comes from a run of
-the same deck with the DC shunt that the benches now carry. The CI run took 81
-minutes on 8 cores and 406 CPU-minutes.
+All figures are from the schematic, from the sign-off run of CI (`make check`)
+on a clean clone of commit 5336135. That run took 69 minutes on 8 cores and
+406 CPU-minutes.
 
 The whole upconverter gives the following figures in the tone bench.
 

@@ -128,7 +128,8 @@ are built as $prefix$suffix with the suffix set to ".node".
 ### 5.3 Phase and gap widths off by 30 ps at ss_m40C_1v08
 
 At ss_m40C_1v08 the phase lines hold for 455 ps and the gaps for 183 ps,
-against 426 ps and 213 ps, while tt is within 1.1 ps (lo bench). Each handover
+against 426 ps and 213 ps, while tt is within 1.1 ps (lo bench, CI run of
+commit d8bd7e2, schematic). Each handover
 is timed by one flip-flop edge through two different paths: a phase falls
 through four inverters and rises through two, and a gap rises through the
 stacked pull-up of its NOR and falls through its pull-down and four inverters.
@@ -138,9 +139,9 @@ phase and the gap of every handover through stages of the same kind.
 
 ### 5.4 Gap pulse lost with a 5 % clock duty error at ss_m40C_1v08
 
-With a 45 % or 55 % duty 3xLO clock, the lo bench at ss_m40C_1v08 never reaches
-the right phase pattern, because one of the two gap pulses of each path is
-lost. The retiming flip-flops rise earlier than they fall at this corner, so
+With a 45 % or 55 % duty 3xLO clock, the lo bench at ss_m40C_1v08 (CI run of
+commit d8bd7e2, schematic) never reaches the right phase pattern, because one
+of the two gap pulses of each path is lost. The retiming flip-flops rise earlier than they fall at this corner, so
 their outputs stay high for 483 ps instead of 426 ps, and both I outputs are
 low together for only 157 ps. The duty error moves the negative-clock outputs
 by 21 ps and cuts one of these intervals to 132 ps, which the NOR's stacked
@@ -151,7 +152,8 @@ equal.
 
 ### 5.5 Image rejection of 32.5 dB in a mismatch sample
 
-The imbalance bench gave 32.5 dB of image rejection in mismatch sample 1 at tt,
+The imbalance bench (CI run of commit d8bd7e2, schematic) gave 32.5 dB of
+image rejection in mismatch sample 1 at tt,
 against 35 dB. The same sample, rerun with the LO lines saved, showed a Q/I
 phase error of 1.5 degrees in the lines' fundamentals and handover skews up to
 20 ps. In scratch runs of the lo bench with mismatch at tt (eight seeds), the
@@ -168,7 +170,7 @@ lines, or longer channels on them.
 
 ### 6.1 Conversion gain of 5.2 dB at sf_85C_1v08
 
-The tone bench in the CI run gave an SSB gain of 8.66 dB at tt but 5.21 dB at
+The tone bench in the CI run of commit d8bd7e2 (schematic) gave an SSB gain of 8.66 dB at tt but 5.21 dB at
 sf_85C_1v08 and 6.72 dB at ff_85C_1v32, against 6 dB. Both hot corners lose
 gain, and the slow low-supply one most. The split of the loss between the
 transconductor, the loads and the output driver has not been measured yet.
