@@ -2,35 +2,53 @@
 # Makefile  sizing, benches, tests and sign-off of the upconverter
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-LIMITS  := $(wildcard signoff/*.limits.toml)
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIGS   := $(wildcard signoff/*.toml)
+LIMITS    := $(wildcard signoff/*.limits.toml)
+CROSSINGS := fs_m40C_1v08,fs_85C_1v08,ff_85C_1v08,ss_m40C_1v08_bcs,ff_85C_1v32_wcs
 
-.PHONY: sizes tone imbalance startup lo test signoff check clean
+.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings gds test signoff check clean
+
+# Python packages that the product code and its tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # sizing tables and derived sizes
-sizes:
+sizes: deps
 	$(PYTHON) -m upmixer.sizing_core
 	$(PYTHON) -m upmixer.sizing_lo
 	$(PYTHON) -m upmixer.sizing_bias
 	$(PYTHON) -m upmixer.sizing_driver
 
 # one bench at the typical corner
-tone imbalance startup lo:
+tone imbalance startup lo core driver: deps
 	$(SIGNOFF) sim signoff/upconverter.toml $@ --corner tt
 
-test:
+# tone bench at tt with reltol 1e-4 and a 2 ps step, against CI's settings
+tone-reference: deps
+	$(SIGNOFF) sim signoff/upconverter.toml tone --corner tt --at reference=1 --out build/tone_reference
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: deps
+	$(SIGNOFF) sim benches/crossings.toml lo core driver startup --corner $(CROSSINGS) --out build/crossings
+
+# drawn mixer core, never committed
+gds:
+	@mkdir -p build/gds
+	$(PYTHON) layout/mixer_core.py build/gds/mixer_core.gds
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@mkdir -p build
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== $$config"; $(SIGNOFF) run $$config | tee build/signoff.$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
 
 check: test
-	@mkdir -p build
 	$(MAKE) signoff
 
 clean:

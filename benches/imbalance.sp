@@ -7,15 +7,21 @@
 .include "drive.inc"
 
 * one step at the typical corner's gain
-.param gain_tt = 2.71   $ 8.67 dB, tone at tt on the schematic, 2 ps steps
+.param gain_tt = 2.97   $ 9.44 dB, core and driver benches at tt on the schematic
 Vamp amp 0 dc {0.4472*pow(10, -6/20)/gain_tt}
+
+* solver settings, as in the tone bench
+.param reference = 0
+.csparam run_reltol = {ternary_fcn(reference, 1e-4, 1e-3)}
+.csparam run_step   = {ternary_fcn(reference, 2p, 5p)}
 
 * run
 * 30 ns to settle, then one baseband period. The transient runs from the
 * control block alone, because batch mode repeats every analysis at exit unless the block quits.
 .control
 save v(amp) v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
-tran 5p 139.98n 0 2p
+option reltol=$&run_reltol
+tran 5p 139.98n 0 $&run_step
 let output = v(out_p) - v(out_n)
 let input_i = v(bbi_p) - v(bbi_n)
 let input_q = v(bbq_p) - v(bbq_n)

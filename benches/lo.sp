@@ -1,20 +1,21 @@
-lo generator on the mixer core, started from every counter state
+lo generator on the mixer core, started from every ring state
 * ----------------------------------------------------------------------------
 * lo.sp  LO generator bench on the mixer core load
 * ----------------------------------------------------------------------------
 
 .include "../circuits/lo_gen.sp"
 .include "../circuits/mixer_core.sp"
+.include "../circuits/bias.sp"
 
 .param t3      = {1/(3*782e6)}
 .param tedge   = 25p
 .param tstart  = 100p
-.param vbb     = 0.46
 .param duty    = 0
-.param start_a = 0
-.param start_b = 0
+.param start0  = 0
+.param start1  = 0
+.param start2  = 0
 
-* The flip-flops' dynamic nodes float at DC, and the operating point fails at
+* The latches' dynamic nodes float at DC, and the operating point fails at
 * ss_m40C_1v08 without a path to ground. 1 Tohm per node adds 1 pA/V.
 .option rshunt=1e12
 
@@ -24,7 +25,9 @@ lo generator on the mixer core, started from every counter state
 
 Vdd  vdd    0 {vdd}
 Vlo  vdd_lo 0 {vdd}
-Vbb  bb     0 {vbb}
+
+* baseband inputs at the common mode of the bias block
+xbias vcm vgate nbias vdd 0 bias
 
 * ----------------------------------------------------------------------------
 * Clocks
@@ -46,7 +49,7 @@ Rqn  sqn  ck3q_n 100
 * ----------------------------------------------------------------------------
 
 xlo  ck3i_p ck3i_n ck3q_p ck3q_n lo_ip lo_in lo_qp lo_qn gap_i gap_q vdd_lo 0 lo_gen
-xmc  bb bb bb bb lo_ip lo_in lo_qp lo_qn gap_i gap_q out_p out_n vdd 0 mixer_core
+xmc  vcm vcm vcm vcm lo_ip lo_in lo_qp lo_qn gap_i gap_q out_p out_n vdd 0 mixer_core
 
 * the same 30 fF per line as at the top level
 Cw_ip  lo_ip 0 30f
@@ -56,48 +59,85 @@ Cw_qn  lo_qn 0 30f
 Cw_gi  gap_i 0 30f
 Cw_gq  gap_q 0 30f
 
-.ic v(xlo.a)={start_a*vdd} v(xlo.qb_a)={(1-start_a)*vdd}
-.ic v(xlo.b)={start_b*vdd} v(xlo.qb_b)={(1-start_b)*vdd}
+* start state of the ring's three slave latches, 1 for an asserted slot
+.ic v(xlo.r0)={start0*vdd} v(xlo.en0_b)={(1-start0)*vdd}
+.ic v(xlo.r1)={start1*vdd} v(xlo.en120_b)={(1-start1)*vdd}
+.ic v(xlo.r2)={start2*vdd} v(xlo.en240_b)={(1-start2)*vdd}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 
-* One run per counter state (a, b), each five LO periods long. States 00 and
-* 11 run on the nominal clocks, 10 on +5 % and 01 on -5 % duty error.
-* upmixer.lo_post reads the four waveform files and prints the figures.
+* One run per start state of the ring, each five LO periods long. States 000,
+* 111, 100 and 010 run on the nominal clocks, 110 and 011 on +5 % and 101 and
+* 001 on -5 % duty error. upmixer.lo_post reads the eight waveform files.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q)
-save v(xlo.cki_p) v(xlo.ckq_n) v(xlo.cki_n) v(xlo.ckq_p)
-save v(xlo.a) v(xlo.q_ip) v(xlo.q_qp) v(xlo.q_in)
-* A 5 ps step moved the widths by 0.14 ps against a 2 ps step at tt.
+save v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n)
+save v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
 let step = 5p
 let stop = 6.5n
 
 tran $&step $&stop
-wrdata lo_waves_00.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.ckq_n) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.a) v(xlo.q_ip) v(xlo.q_qp) v(xlo.q_in)
+wrdata lo_waves_000.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
 
-alterparam start_a = 1
-alterparam start_b = 1
+alterparam start0 = 1
+alterparam start1 = 1
+alterparam start2 = 1
+alterparam duty = 0
 reset
 tran $&step $&stop
-wrdata lo_waves_11.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.ckq_n) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.a) v(xlo.q_ip) v(xlo.q_qp) v(xlo.q_in)
+wrdata lo_waves_111.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
 
-alterparam start_a = 1
-alterparam start_b = 0
+alterparam start0 = 1
+alterparam start1 = 0
+alterparam start2 = 0
+alterparam duty = 0
+reset
+tran $&step $&stop
+wrdata lo_waves_100.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
+
+alterparam start0 = 0
+alterparam start1 = 1
+alterparam start2 = 0
+alterparam duty = 0
+reset
+tran $&step $&stop
+wrdata lo_waves_010.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
+
+alterparam start0 = 1
+alterparam start1 = 1
+alterparam start2 = 0
 alterparam duty = 0.05
 reset
 tran $&step $&stop
-wrdata lo_waves_10.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.ckq_n) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.a) v(xlo.q_ip) v(xlo.q_qp) v(xlo.q_in)
+wrdata lo_waves_110.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
 
-alterparam start_a = 0
-alterparam start_b = 1
+alterparam start0 = 0
+alterparam start1 = 1
+alterparam start2 = 1
+alterparam duty = 0.05
+reset
+tran $&step $&stop
+wrdata lo_waves_011.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
+
+alterparam start0 = 1
+alterparam start1 = 0
+alterparam start2 = 1
 alterparam duty = -0.05
 reset
 tran $&step $&stop
-wrdata lo_waves_01.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.ckq_n) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.a) v(xlo.q_ip) v(xlo.q_qp) v(xlo.q_in)
+wrdata lo_waves_101.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
+
+alterparam start0 = 0
+alterparam start1 = 0
+alterparam start2 = 1
+alterparam duty = -0.05
+reset
+tran $&step $&stop
+wrdata lo_waves_001.txt v(vdd_lo) i(vlo) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(gap_i) v(gap_q) v(xlo.cki_p) v(xlo.cki_n) v(xlo.ckq_p) v(xlo.ckq_n) v(xlo.en0_b) v(xlo.en60_b) v(xlo.en120_b) v(xlo.en180_b) v(xlo.en240_b) v(xlo.en300_b)
 .endc
 
 .end

@@ -25,14 +25,14 @@ xbias_f vcm_f vgate_f nbias_f vdd_f 0 bias
 xdrv_f  vdd_f vdd_f vdd_f vdd_f vgate_f nbias_f vdd_f 0 out_driver
 
 * transconductor pairs of both paths on vcm, sized as in gm.sp
-XMgm1_f vdd_f vcm_f sgm1_f 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XMgm2_f vdd_f vcm_f sgm2_f 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XMgm3_f vdd_f vcm_f sgm3_f 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XMgm4_f vdd_f vcm_f sgm4_f 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XRgm1_f sgm1_f 0 0 rsil w=4u l=50.3u
-XRgm2_f sgm2_f 0 0 rsil w=4u l=50.3u
-XRgm3_f sgm3_f 0 0 rsil w=4u l=50.3u
-XRgm4_f sgm4_f 0 0 rsil w=4u l=50.3u
+XMgm1_f vdd_f vcm_f sgm1_f 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XMgm2_f vdd_f vcm_f sgm2_f 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XMgm3_f vdd_f vcm_f sgm3_f 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XMgm4_f vdd_f vcm_f sgm4_f 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XRgm1_f sgm1_f 0 0 rsil w=4u l=100.8u
+XRgm2_f sgm2_f 0 0 rsil w=4u l=100.8u
+XRgm3_f sgm3_f 0 0 rsil w=4u l=100.8u
+XRgm4_f sgm4_f 0 0 rsil w=4u l=100.8u
 
 * ----------------------------------------------------------------------------
 * Copy on the 100 us ramp
@@ -41,14 +41,14 @@ XRgm4_f sgm4_f 0 0 rsil w=4u l=50.3u
 xbias_s vcm_s vgate_s nbias_s vdd_s 0 bias
 xdrv_s  vdd_s vdd_s vdd_s vdd_s vgate_s nbias_s vdd_s 0 out_driver
 
-XMgm1_s vdd_s vcm_s sgm1_s 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XMgm2_s vdd_s vcm_s sgm2_s 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XMgm3_s vdd_s vcm_s sgm3_s 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XMgm4_s vdd_s vcm_s sgm4_s 0 sg13_lv_nmos w=256u l=0.5u ng=64
-XRgm1_s sgm1_s 0 0 rsil w=4u l=50.3u
-XRgm2_s sgm2_s 0 0 rsil w=4u l=50.3u
-XRgm3_s sgm3_s 0 0 rsil w=4u l=50.3u
-XRgm4_s sgm4_s 0 0 rsil w=4u l=50.3u
+XMgm1_s vdd_s vcm_s sgm1_s 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XMgm2_s vdd_s vcm_s sgm2_s 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XMgm3_s vdd_s vcm_s sgm3_s 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XMgm4_s vdd_s vcm_s sgm4_s 0 sg13_lv_nmos w=1136u l=0.5u ng=284
+XRgm1_s sgm1_s 0 0 rsil w=4u l=100.8u
+XRgm2_s sgm2_s 0 0 rsil w=4u l=100.8u
+XRgm3_s sgm3_s 0 0 rsil w=4u l=100.8u
+XRgm4_s sgm4_s 0 0 rsil w=4u l=100.8u
 
 * ----------------------------------------------------------------------------
 * Reference current probes

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bias.sp  constant-gm reference with start-up and output mirrors
+* bias.sp  constant-gm reference, vcm loop and driver bias
 * ----------------------------------------------------------------------------
 
 .subckt bias vcm vgate nbias vdd vss
@@ -8,9 +8,11 @@
 * Reference core
 * ----------------------------------------------------------------------------
 
-XM1  ngate ngate vss   vss sg13_lv_nmos w=5u   l=1u ng=1   $ unit, gm/ID about 10 at 25 uA
-XM2  pgate ngate sref  vss sg13_lv_nmos w=20u  l=1u ng=4   $ K = 4 units
-XR1  sref  vss   vss   rppd w=1u l=15.1u                   $ sets gm of XM1 to 1/R
+* XM1 is the driver input device at its own length and current density, so
+* the driver's gm follows 1/R of XR1 and not the mobility.
+XM1  ngate ngate vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ half a driver finger, 21 uA/um at 25 uA
+XM2  pgate ngate sref  vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ K = 4 units
+XR1  sref  vss   vss   rppd w=1u l=14.6u                   $ sets gm of XM1 to 1/R
 XM3  ngate pgate vdd   vdd sg13_lv_pmos w=10u  l=1u ng=2   $ long channel for mirror accuracy
 XM4  pgate pgate vdd   vdd sg13_lv_pmos w=10u  l=1u ng=2   $ same as XM3
 
@@ -24,24 +26,58 @@ XC2  ngate vss   cap_cmim w=37u l=37u                      $ 2 pF
 * ----------------------------------------------------------------------------
 
 * A weak pull-up holds kick high while the core is off, so XM7 pulls pgate
-* down into ngate. XM6 turns XM7 off once ngate is up.
+* down into ngate. XM6 turns XM7 off once ngate is up. XM6 is long and narrow,
+* so that it outsinks the pull-up only near the running ngate. A stronger XM6
+* turned the kick off halfway at ss_m40C_1v08, and the core then took 2.6 us
+* to start (startup bench, schematic).
 XM5  kick  vss   vdd   vdd sg13_lv_pmos w=0.5u l=10u ng=1  $ about 2 uA pull-up
-XM6  kick  ngate vss   vss sg13_lv_nmos w=2u   l=1u ng=1   $ sinks well above the pull-up
-XM7  pgate kick  ngate vss sg13_lv_nmos w=2u   l=0.5u ng=1 $ off by about 0.4 V once running
+XM6  kick  ngate vss   vss sg13_lv_nmos w=1u   l=4u ng=1   $ outsinks the pull-up only near the running ngate
+XM7  pgate kick  ngate vss sg13_lv_nmos w=8u   l=0.5u ng=2 $ off once kick falls
 
 * ----------------------------------------------------------------------------
 * Baseband common mode
 * ----------------------------------------------------------------------------
 
-* quarter-scale replica of one transconductor side
-* Its sizes follow gm.sp. python3 -m upmixer.sizing_bias reports any that differ.
-XM8  vcm   pgate vdd   vdd sg13_lv_pmos w=100u l=1u ng=20  $ 10 x XM4, 250 uA
-XM9  vcm   vcm   svcm  vss sg13_lv_nmos w=64u  l=0.5u ng=16 $ a quarter of the transconductor device
-XR2  svcm  deg1  vss   rsil w=4u l=50.3u                   $ four transconductor degenerations in series
-XR3  deg1  deg2  vss   rsil w=4u l=50.3u                   $ same as XR2
-XR4  deg2  deg3  vss   rsil w=4u l=50.3u                   $ same as XR2
-XR5  deg3  vss   vss   rsil w=4u l=50.3u                   $ same as XR2
-XC3  vcm   vss   cap_cmim w=58u l=58u                      $ 5 pF bypass
+* Quarter replica of one transconductor side under a quarter switch, with its
+* share of one load. The loop holds the replica's degeneration drop at vdd/9,
+* so the core current is that voltage over rsil, and the load drop is vdd/6
+* by the ratio of the rsil loads to the degenerations.
+XR2  vdd   rl1   vss   rsil w=3u l=56.2u                  $ eight loads in series, I/4 on 8 R gives the 2 I R drop
+XR3  rl1   rl2   vss   rsil w=3u l=56.2u                  $ same as XR2
+XR4  rl2   rl3   vss   rsil w=3u l=56.2u                  $ same as XR2
+XR5  rl3   rl4   vss   rsil w=3u l=56.2u                  $ same as XR2
+XR6  rl4   rl5   vss   rsil w=3u l=56.2u                  $ same as XR2
+XR7  rl5   rl6   vss   rsil w=3u l=56.2u                  $ same as XR2
+XR8  rl6   rl7   vss   rsil w=3u l=56.2u                  $ same as XR2
+XR9  rl7   rload vss   rsil w=3u l=56.2u                  $ same as XR2
+XM8  rload vdd   rsw   vss sg13_lv_nmos w=11.25u l=1.5u ng=3 $ a quarter switch, gate at vdd
+XM9  rsw   vcm   svcm  vss sg13_lv_nmos w=284u l=0.5u ng=71 $ a quarter transconductor device
+XR10 svcm  deg1  vss   rsil w=4u l=100.8u                  $ four degenerations in series
+XR11 deg1  deg2  vss   rsil w=4u l=100.8u                  $ same as XR10
+XR12 deg2  deg3  vss   rsil w=4u l=100.8u                  $ same as XR10
+XR13 deg3  vss   vss   rsil w=4u l=100.8u                  $ same as XR10
+
+* set point, vdd/9
+XR14 vdd   div1  vss   rhigh w=1u l=14.7u                  $ 20 kohm unit
+XR15 div1  div2  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR16 div2  div3  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR17 div3  div4  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR18 div4  div5  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR19 div5  div6  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR20 div6  div7  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR21 div7  vset  vss   rhigh w=1u l=14.7u                  $ same as XR14
+XR22 vset  vss   vss   rhigh w=1u l=14.7u                  $ same as XR14
+XC5  vset  vss   cap_cmim w=37u l=37u                      $ 2 pF, filters the supply
+
+* error amplifier
+* PMOS pair for the 0.13 V input level. svcm drives the output side, so vcm
+* falls as the replica current grows.
+XM15 amir  vset  atail vdd sg13_lv_pmos w=40u l=1u ng=8    $ 25 uA, long for gain
+XM16 vcm   svcm  atail vdd sg13_lv_pmos w=40u l=1u ng=8    $ same as XM15
+XM17 amir  amir  vss   vss sg13_lv_nmos w=8u  l=2u ng=2    $ mirror
+XM18 vcm   amir  vss   vss sg13_lv_nmos w=8u  l=2u ng=2    $ same as XM17
+XM19 atail pgate vdd   vdd sg13_lv_pmos w=20u l=1u ng=4    $ 2 x XM4, 50 uA
+XC3  vcm   vss   cap_cmim w=58u l=58u                      $ 5 pF, dominant pole of the loop
 
 * ----------------------------------------------------------------------------
 * Driver gate bias
@@ -49,7 +85,7 @@ XC3  vcm   vss   cap_cmim w=58u l=58u                      $ 5 pF bypass
 
 XM10 vgate pgate vdd   vdd sg13_lv_pmos w=20u  l=1u ng=4   $ 2 x XM4, 50 uA
 XM11 vgate vgate svg   vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ one finger of the driver input device
-XR6  svg   vss   vss   rppd w=1u l=23.2u                   $ drop sets the tail VDS
+XR23 svg   vss   vss   rppd w=1u l=23.2u                   $ drop sets the tail VDS
 XC4  vgate vss   cap_cmim w=37u l=37u                      $ 2 pF bypass
 
 * ----------------------------------------------------------------------------

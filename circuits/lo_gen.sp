@@ -1,66 +1,78 @@
 * ----------------------------------------------------------------------------
-* lo_gen.sp  divide-by-three 33% LO generator with gap pulses
+* lo_gen.sp  33% four-phase LO generator with gap pulses
 * ----------------------------------------------------------------------------
 
-.include "tspc_dff.sp"
+* Every line edge is a 3xLO clock edge through one kind of mux, so a width
+* depends on the clocks alone. The muxes' inputs come from a ring of six
+* latches and only have to hold still around the select edges.
 
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
 
+.subckt inv_receiver in out vdd vss
+XM1 out in vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=2
+XM2 out in vss vss sg13_lv_nmos w=3u  l=0.13u ng=1
+.ends inv_receiver
+
 .subckt inv_clock in out vdd vss
-XM1 out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ 2x the NMOS
-XM2 out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ one flip-flop clock or two dummies
+XM1 out in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XM2 out in vss vss sg13_lv_nmos w=8u  l=0.13u ng=2
 .ends inv_clock
 
-.subckt inv_delay in out vdd vss
-XM1 out in vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ 2x the NMOS
-XM2 out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ small, about 27 ps per stage at tt
-.ends inv_delay
+.subckt inv_logic in out vdd vss
+XM1 out in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XM2 out in vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+.ends inv_logic
 
-* Two pull-up stacks with the inputs in opposite order give both inputs the
-* same delay, so the two gap pulses of a path come out equal.
-.subckt nor_gap a b out vdd vss
-XM1 n1  a vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1  $ 1u lost the gap pulse at ss_m40C_1v08
-XM2 out b n1  vdd sg13_lv_pmos w=2u    l=0.13u ng=1  $ same as XM1
-XM3 n2  b vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1  $ same as XM1, inputs swapped
-XM4 out a n2  vdd sg13_lv_pmos w=2u    l=0.13u ng=1  $ same as XM1
-XM5 out a vss vss sg13_lv_nmos w=0.82u l=0.13u ng=1  $ trims phase against gap width at tt, see sizing_lo
-XM6 out b vss vss sg13_lv_nmos w=0.82u l=0.13u ng=1  $ same as XM5
-.ends nor_gap
+* latch clock gates as seen from a logic receiver, for the Q pins
+.subckt clock_load in vdd vss
+XM1 vdd in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XM2 vss in vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+.ends clock_load
 
-* out = OR(in, late); late is a delayed copy of in, so the line rises with
-* in and falls with late, which sets the overlap between lines.
-.subckt line_driver in late out vdd vss
-XM1 n1  in   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2   $ series pair, 2x inverter pull-up
-XM2 nor late n1  vdd sg13_lv_pmos w=4u   l=0.13u ng=2   $ late input next to the output
-XM3 nor in   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ fan-out 4 into the first buffer
-XM4 nor late vss vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ same as XM3
-XM5 b1  nor  vdd vdd sg13_lv_pmos w=5u   l=0.13u ng=2   $ taper 4 per stage
-XM6 b1  nor  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ taper 4 per stage
-XM7 b2  b1   vdd vdd sg13_lv_pmos w=20u  l=0.13u ng=4   $ taper 4 per stage
-XM8 b2  b1   vss vss sg13_lv_nmos w=8u   l=0.13u ng=2   $ taper 4 per stage
-XM9 out b2   vdd vdd sg13_lv_pmos w=80u  l=0.13u ng=16  $ 2.5x for a rise near the fall
-XM10 out b2  vss vss sg13_lv_nmos w=32u  l=0.13u ng=8   $ drives two switch widths of gate
-.ends line_driver
+* Dynamic latch, transparent while ck is high. The output inverter drives
+* one I mux, one Q mux and the next latch, so every enable sees one load.
+.subckt latch d ck ckb q qb vdd vss
+XM1 p1 d   vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XM2 qb ckb p1  vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XM3 qb ck  n1  vss sg13_lv_nmos w=6u  l=0.13u ng=1
+XM4 n1 d   vss vss sg13_lv_nmos w=6u  l=0.13u ng=1
+XM5 q  qb  vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XM6 q  qb  vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+.ends latch
 
-* ----------------------------------------------------------------------------
-* Overlap delays
-* ----------------------------------------------------------------------------
+* data input of one latch, for the ring's last output
+.subckt latch_load d vdd vss
+XM1 p1 d   vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XM2 n1 d   vss vss sg13_lv_nmos w=6u  l=0.13u ng=1
+.ends latch_load
 
-* The gap path reaches its line two stages earlier on the falling edge than a
-* phase path (fast flip-flop edge plus the NOR), so it gets two stages more.
-.subckt delay_phase in out vdd vss
-x1 in n1  vdd vss inv_delay
-x2 n1 out vdd vss inv_delay
-.ends delay_phase
+* start gate of the ring
+.subckt nand a b out vdd vss
+XM1 out a  vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=1
+XM2 out b  vdd vdd sg13_lv_pmos w=6u  l=0.13u ng=1
+XM3 out a  n1  vss sg13_lv_nmos w=8u  l=0.13u ng=2
+XM4 n1  b  vss vss sg13_lv_nmos w=8u  l=0.13u ng=2
+.ends nand
 
-.subckt delay_gap in out vdd vss
-x1 in n1  vdd vss inv_delay
-x2 n1 n2  vdd vss inv_delay
-x3 n2 n3  vdd vss inv_delay
-x4 n3 out vdd vss inv_delay
-.ends delay_gap
+* out = NOT(x) while ck is high, NOT(y) while ckb is high
+* The last stage's pull-up is four times as wide as its pull-down, so lines
+* rise before they fall (make before break). Each width spans one rise and one fall
+* of this same cell, so the skew does not move it. Stage widths scale with the
+* switch gate area; python3 -m upmixer.sizing_lo derives them.
+.subckt line_mux x y ck ckb out vdd vss
+XM1 m   ck  x   vss sg13_lv_nmos w=4u  l=0.13u ng=1
+XM2 m   ckb x   vdd sg13_lv_pmos w=6u  l=0.13u ng=1
+XM3 m   ckb y   vss sg13_lv_nmos w=4u  l=0.13u ng=1
+XM4 m   ck  y   vdd sg13_lv_pmos w=6u  l=0.13u ng=1
+XM5 a   m   vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XM6 a   m   vss vss sg13_lv_nmos w=5u  l=0.13u ng=1
+XM7 b   a   vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XM8 b   a   vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+XM9 out b   vdd vdd sg13_lv_pmos w=138u l=0.13u ng=23
+XM10 out b  vss vss sg13_lv_nmos w=36u l=0.13u ng=9
+.ends line_mux
 
 * ----------------------------------------------------------------------------
 * LO generator
@@ -69,71 +81,50 @@ x4 n3 out vdd vss inv_delay
 .subckt lo_gen ck3i_p ck3i_n ck3q_p ck3q_n lo_ip lo_in lo_qp lo_qn gap_i gap_q vdd vss
 
 * clock receivers
-* Every clock drives one retiming buffer and one counter buffer. Only ck3q_p
-* clocks the counter; the other three counter buffers drive dummy loads.
-xrx_ip  ck3i_p rx_ip   vdd vss inv_clock
-xrx_in  ck3i_n rx_in   vdd vss inv_clock
-xrx_qp  ck3q_p rx_qp   vdd vss inv_clock
-xrx_qn  ck3q_n rx_qn   vdd vss inv_clock
-xbf_ip  rx_ip  cki_p   vdd vss inv_clock
-xbf_in  rx_in  cki_n   vdd vss inv_clock
-xbf_qp  rx_qp  ckq_p   vdd vss inv_clock
-xbf_qn  rx_qn  ckq_n   vdd vss inv_clock
-xbc_ip  rx_ip  ckd_ip  vdd vss inv_clock
-xbc_in  rx_in  ckd_in  vdd vss inv_clock
-xbc_qp  rx_qp  ck_cnt  vdd vss inv_clock
-xbc_qn  rx_qn  ckd_qn  vdd vss inv_clock
-xcl_ip1 ckd_ip vdd vss tspc_clock_load
-xcl_ip2 ckd_ip vdd vss tspc_clock_load
-xcl_in1 ckd_in vdd vss tspc_clock_load
-xcl_in2 ckd_in vdd vss tspc_clock_load
-xcl_qn1 ckd_qn vdd vss tspc_clock_load
-xcl_qn2 ckd_qn vdd vss tspc_clock_load
+xrx_ip  ck3i_p rx_ip  vdd vss inv_receiver
+xrx_in  ck3i_n rx_in  vdd vss inv_receiver
+xrx_qp  ck3q_p rx_qp  vdd vss inv_receiver
+xrx_qn  ck3q_n rx_qn  vdd vss inv_receiver
 
-* divide-by-three counter on ck3q_p
-* (a, b) steps 00, 10, 01; the unused state 11 goes to 01 on the next edge.
-xcnt1   qb_a qb_b ck_cnt a qb_a vdd vss tspc_nand
-xcnt2   a         ck_cnt b qb_b vdd vss tspc_dff
+* mux select clocks
+xbf_ip  rx_ip  cki_p  vdd vss inv_clock
+xbf_in  rx_in  cki_n  vdd vss inv_clock
+xbf_qp  rx_qp  ckq_p  vdd vss inv_clock
+xbf_qn  rx_qn  ckq_n  vdd vss inv_clock
 
-* retiming chain
-* Each flip-flop samples the one before it 90 LO degrees after that one was
-* clocked, which leaves 30 degrees plus a clock-to-output for hold.
-xff_ip  a    cki_p q_ip qb_ip vdd vss tspc_dff
-xff_qp  q_ip ckq_n q_qp qb_qp vdd vss tspc_dff
-xff_in  q_qp cki_n q_in qb_in vdd vss tspc_dff
-xff_qn  q_in ckq_p q_qn qb_qn vdd vss tspc_dff
-xdl_qn  q_qn vdd vss tspc_data_load
+* latch clocks
+* The Q pins carry the same receivers, so all four pins see one load. The
+* latches switch one stage ahead of the muxes, so each enable moves after the
+* I select edge that launches it and settles before the Q select edge 107 ps
+* later. python3 -m upmixer.sizing_lo prints the margins at three corners.
+xlg_ip  ck3i_p lg_ip  vdd vss inv_logic
+xlg_in  ck3i_n lg_in  vdd vss inv_logic
+xlg_qp  ck3q_p lg_qp  vdd vss inv_logic
+xlg_qn  ck3q_n lg_qn  vdd vss inv_logic
+xcl_qp  lg_qp  vdd vss clock_load
+xcl_qn  lg_qn  vdd vss clock_load
 
-* gap logic
-xnor_i  q_ip q_in g_i vdd vss nor_gap
-xnor_q  q_qp q_qn g_q vdd vss nor_gap
+* one-cold ring
+* enN_b is low from N LO degrees after the edge at N (lg_in follows ck3i_p).
+* The first latch takes NAND(en0_b, en120_b), which leaves exactly one output
+* low from any state within three clocks.
+xst  en0_b   en120_b start vdd vss nand
+xm0  start   lg_ip lg_in en300_b s300 vdd vss latch
+xs0  en300_b lg_in lg_ip en0_b   r0  vdd vss latch
+xm1  en0_b   lg_ip lg_in en60_b  s60 vdd vss latch
+xs1  en60_b  lg_in lg_ip en120_b r1  vdd vss latch
+xm2  en120_b lg_ip lg_in en180_b s180 vdd vss latch
+xs2  en180_b lg_in lg_ip en240_b r2  vdd vss latch
+xdl  en240_b vdd vss latch_load
 
-* phase paths
-* The two inverters stand in for the flip-flop's extra stage and the NOR of a
-* gap path, so a phase and a gap rise through stages of the same kind.
-xpa_ip  q_ip   pa_ip   vdd vss inv_delay
-xpb_ip  pa_ip  p_ip    vdd vss inv_delay
-xpa_in  q_in   pa_in   vdd vss inv_delay
-xpb_in  pa_in  p_in    vdd vss inv_delay
-xpa_qp  q_qp   pa_qp   vdd vss inv_delay
-xpb_qp  pa_qp  p_qp    vdd vss inv_delay
-xpa_qn  q_qn   pa_qn   vdd vss inv_delay
-xpb_qn  pa_qn  p_qn    vdd vss inv_delay
-
-* overlap delays
-xdp_ip  p_ip   late_ip vdd vss delay_phase
-xdp_in  p_in   late_in vdd vss delay_phase
-xdp_qp  p_qp   late_qp vdd vss delay_phase
-xdp_qn  p_qn   late_qn vdd vss delay_phase
-xdg_i   g_i    late_i  vdd vss delay_gap
-xdg_q   g_q    late_q  vdd vss delay_gap
-
-* line drivers
-xld_ip  p_ip   late_ip lo_ip vdd vss line_driver
-xld_in  p_in   late_in lo_in vdd vss line_driver
-xld_qp  p_qp   late_qp lo_qp vdd vss line_driver
-xld_qn  p_qn   late_qn lo_qn vdd vss line_driver
-xld_i   g_i    late_i  gap_i vdd vss line_driver
-xld_q   g_q    late_q  gap_q vdd vss line_driver
+* line muxes
+* Each enable feeds one I and one Q mux; an I mux's x is taken while ck3i_p is
+* high, a Q mux's while ck3q_p is high.
+xmx_ip  en300_b en0_b   cki_p cki_n lo_ip vdd vss line_mux
+xmx_i   en60_b  en240_b cki_p cki_n gap_i vdd vss line_mux
+xmx_in  en180_b en120_b cki_p cki_n lo_in vdd vss line_mux
+xmx_qp  en120_b en60_b  ckq_p ckq_n lo_qp vdd vss line_mux
+xmx_q   en0_b   en180_b ckq_p ckq_n gap_q vdd vss line_mux
+xmx_qn  en240_b en300_b ckq_p ckq_n lo_qn vdd vss line_mux
 
 .ends lo_gen

@@ -5,24 +5,26 @@
 .subckt out_driver in_p in_n rf_p rf_n vgate nbias vdd vss
 
 * AC coupling and gate bias
-XC1 in_p  g_p   cap_cmim w=68u l=68u                        $ 7 pF, about 1 dB loss from the 150 ohm loads
+XC1 in_p  g_p   cap_cmim w=68u l=68u                        $ 7 pF, well above the gate capacitance
 XC2 in_n  g_n   cap_cmim w=68u l=68u                        $ same as XC1
 XR1 vgate g_p   vss rppd w=0.5u l=20u                       $ 10 kohm, far above the gate reactance
 XR2 vgate g_n   vss rppd w=0.5u l=20u                       $ same as XR1
 
 * input pair
-XM1 c_p   g_p   s_p vss sg13_lv_nmos w=288u l=0.13u ng=120  $ 6 mA, gm/ID about 10
-XM2 c_n   g_n   s_n vss sg13_lv_nmos w=288u l=0.13u ng=120  $ same as XM1
+* Biased from the reference's own device (bias XM1) at its length and current
+* density, so gm follows 1/R of the reference rppd.
+XM1 c_p   g_p   s_p vss sg13_lv_nmos w=384u l=0.13u ng=160  $ 8 mA, 21 uA/um as bias XM1
+XM2 c_n   g_n   s_n vss sg13_lv_nmos w=384u l=0.13u ng=160  $ same as XM1
 
 * degeneration between the split tails
-XR3 s_p   s_n   vss rppd w=20u l=1.14u                      $ sets the gain with the pair's 2/gm
+XR3 s_p   s_n   vss rppd w=100u l=0.4u                      $ about 2 ohm, the gain follows the reference
 
 * tail sinks
-XM3 s_p   nbias vss vss sg13_lv_nmos w=960u l=0.25u ng=120  $ 120 x the replica in bias, gm/ID about 14
-XM4 s_n   nbias vss vss sg13_lv_nmos w=960u l=0.25u ng=120  $ same as XM3
+XM3 s_p   nbias vss vss sg13_lv_nmos w=1280u l=0.25u ng=160 $ 160 x the replica in bias, gm/ID about 14
+XM4 s_n   nbias vss vss sg13_lv_nmos w=1280u l=0.25u ng=160 $ same as XM3
 
 * cascodes
-XM5 rf_p  vdd   c_p vss sg13_lv_nmos w=864u l=0.13u ng=120  $ low VGS leaves VDS for the input pair
-XM6 rf_n  vdd   c_n vss sg13_lv_nmos w=864u l=0.13u ng=120  $ same as XM5
+XM5 rf_p  vdd   c_p vss sg13_lv_nmos w=1152u l=0.13u ng=160 $ low VGS leaves VDS for the input pair
+XM6 rf_n  vdd   c_n vss sg13_lv_nmos w=1152u l=0.13u ng=160 $ same as XM5
 
 .ends out_driver

@@ -119,3 +119,95 @@ severity, the fix, and the test or run that covers it.
        and take the upper sideband as wanted.
      - function_tt and function rows (the wanted upper sideband over the
        image), and the swapped-sideband test of the sideband code.
+
+2 Review of the first cut
+=========================
+
+The first circuit to land met every row at tt and was then reviewed with its
+CI figures, reruns of the tone and lo benches at tt and ss_m40C_1v08, and a
+reading of every circuit and bench. Three fixes of the plan review were
+present in form but not in effect (R2, R4 and R6), and R9's output resistance
+was not reached. The table gives each fault found there and the run or test
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss_m40C_1v08 the phases were 455 ps and the gaps 183 ps wide
+       (426 and 213 ps nominal), so 3fLO - fBB rose to -28.1 dBc and CIM3 to
+       -55.5 dBc. A phase and a gap of one handover took paths of different
+       parity, and with a 5 % clock duty error one gap pulse a path was lost.
+     - Serious
+     - Both lines of every handover are set off by one clock event through
+       identical stages, so their rise and fall delays cancel in every width.
+     - lo bench, width_err_ps and start_cycles at every corner, start with
+       5 % duty error. make crossings.
+   * - F2
+     - Mismatch sample 1 at tt gave 32.5 dB of image rejection, from up to
+       9 ps of I/Q skew built up along a long chain of minimum-length
+       devices.
+     - Serious
+     - Fewer stages between the shared clock edge and the lines, with
+       channels longer than minimum where delay mismatch matters.
+     - irr row in all eight samples (imbalance bench).
+   * - F3
+     - The load drop exceeded the lowest threshold, so the switches lost
+       0.092 V of saturation margin at sf_85C_1v08 and 0.050 V at
+       ff_85C_1v32, and a dump half gave 3.24 kOhm at tt.
+     - Serious
+     - A load drop that tracks rsil and stays below the lowest threshold with
+       the signal swing.
+     - core_switch and core_dump rows at every corner, core_dump_rout at tt.
+   * - F4
+     - The gain fell to 5.21 dB at sf_85C_1v08, because each gain stage's
+       degeneration was smaller than its own 1/gm and the gain followed
+       mobility.
+     - Serious
+     - Degeneration of at least 3/gm, or a bias from a reference device of the
+       stage's own length and current density.
+     - gain row at every corner. The core bench prints the core's and the
+       driver's gain apart.
+   * - F5
+     - The core bench drove 0.062 V, the planned chain's -6 dBm input, where
+       the built chain needs 0.083 V at tt and 0.123 V at sf_85C_1v08, and
+       100 fF stood for about 0.5 pF of driver input.
+     - Moderate
+     - The core bench finds the -6 dBm level of its own chain and is loaded by
+       the real driver.
+     - Core bench at every corner, and the drawn core's own row.
+   * - F6
+     - The transconductor has no tail, so 20 mV of baseband common-mode error
+       adds about 37 mV of load drop, more than the switches' margin at tt.
+     - Serious
+     - A core bench case 25 mV either side of vcm, and a headroom that holds
+       there.
+     - Core bench, margins taken over the common-mode cases.
+   * - F7
+     - The lo bench biased the core at a fixed 0.46 V, while vcm moves by
+       about 0.1 V over the corners, which changes the switch gate load.
+     - Moderate
+     - The lo bench biases the core from the bias block's vcm.
+     - lo rows on that bench.
+   * - F8
+     - The transconductor headroom was printed but held no row, and the open
+       drains swing about 0.6 V above vdd at OP1dB with no bound on device
+       voltages.
+     - Moderate
+     - Rows on vds_margin_v and on the largest VDS and VGS of any sg13_lv
+       device.
+     - vds_margin and vmax rows of the tone bench at every corner.
+   * - F9
+     - CI took 406 CPU-minutes, over 200 minutes on a 2-core machine against
+       CI's 120.
+     - Serious
+     - Solver settings checked against a reference run, one redundant step
+       removed, and fewer transistors in the LO generator.
+     - CI CPU time in the README. The comparison with the reference run is in
+       doc/solver_settings.md.

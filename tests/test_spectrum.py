@@ -16,9 +16,9 @@ def amplitude_at(level_dbm):
 
 
 def tone_steps(gain=4.0, image=0.01, lo=0.003, cim3=0.002, lo3=0.004, drops=None):
-    """Seven steps at linear outputs of -8, -10, -7, -4, -1, +2 and +5 dBm."""
-    levels = [-8, -10, -7, -4, -1, 2, 5]
-    drops = drops or [0, 0, 0, 0.2, 0.5, 0.9, 1.7]
+    """Six steps at linear outputs of -8, -7, -4, -1, +2 and +5 dBm."""
+    levels = [-8, -7, -4, -1, 2, 5]
+    drops = drops or [0, 0, 0.2, 0.5, 0.9, 1.7]
     steps = []
     for level, drop in zip(levels, drops):
         wanted = amplitude_at(level) * 10 ** (-drop / 20)
@@ -78,7 +78,7 @@ def test_compression_interpolated(tmp_path, capsys):
 
 
 def test_compression_bound_when_no_step_compressed(tmp_path, capsys):
-    path = run_post(tmp_path, tone_steps(drops=[0, 0, 0, 0, 0.1, 0.2, 0.4]))
+    path = run_post(tmp_path, tone_steps(drops=[0, 0, 0, 0.1, 0.2, 0.4]))
     assert tone_post.main(["tone", str(path)]) == 0
     output = capsys.readouterr().out
     assert "printed as a bound" in output
@@ -160,7 +160,7 @@ def test_truncated_record_fails(tmp_path):
 
 
 def test_missing_step_fails(tmp_path):
-    path = run_post(tmp_path, tone_steps()[:6])
+    path = run_post(tmp_path, tone_steps()[:5])
     assert tone_post.main(["tone", str(path)]) == 1
 
 

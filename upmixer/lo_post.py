@@ -7,17 +7,13 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from upmixer import delay, plan
+from upmixer import plan
 
-ROOT = Path(__file__).resolve().parent.parent
 WAVES = "lo_waves_{run}.txt"
-TIMING = ROOT / "upmixer" / "tspc_timing.toml"
-FLIP_FLOP = ROOT / "circuits" / "tspc_dff.sp"
 
 PERIOD_S = 1 / plan.F_LO
 WINDOW_PERIODS = 2
@@ -25,10 +21,16 @@ HANDOVER_FLOOR = 0.25
 BAND_V = 0.005
 PATTERN_TOLERANCE = 0.5
 
-# runs by start state (a, b); 00 and 11 on nominal clocks, 10 and 01 with duty error
-RUNS = ("00", "11", "10", "01")
-NOMINAL_RUNS = ("00", "11")
-POWER_RUN = "00"
+# runs by start state of the ring; the first four on nominal clocks, the rest with duty error
+RUNS = ("000", "111", "100", "010", "110", "011", "101", "001")
+NOMINAL_RUNS = ("000", "111", "100", "010")
+POWER_RUN = "000"
+
+# An enable counts as settled, and as leaving its level, at SETTLE_FRACTION of
+# its swing from the rail; a select clock takes or releases its input where its
+# nMOS gate passes SELECT_FRACTION of vdd.
+SETTLE_FRACTION = 0.1
+SELECT_FRACTION = 0.5
 
 PATHS = {
     "i": {"phases": ("lo_ip", "lo_in"), "gap": "gap_i"},
@@ -37,12 +39,14 @@ PATHS = {
 QUADRATURE = {"lo_ip": "lo_qp", "lo_in": "lo_qn", "gap_i": "gap_q"}
 NOMINAL_WIDTH_S = {"phase": PERIOD_S / 3, "gap": PERIOD_S / 6}
 
-# retiming flip-flop: (clock net, data net)
-FLIP_FLOPS = {
-    "lo_ip": ("cki_p", "a"),
-    "lo_qp": ("ckq_n", "q_ip"),
-    "lo_in": ("cki_n", "q_qp"),
-    "lo_qn": ("ckq_p", "q_in"),
+# line mux: (clock selecting x, enable x), (clock selecting y, enable y)
+MUXES = {
+    "lo_ip": (("cki_p", "en300_b"), ("cki_n", "en0_b")),
+    "gap_i": (("cki_p", "en60_b"), ("cki_n", "en240_b")),
+    "lo_in": (("cki_p", "en180_b"), ("cki_n", "en120_b")),
+    "lo_qp": (("ckq_p", "en120_b"), ("ckq_n", "en60_b")),
+    "gap_q": (("ckq_p", "en0_b"), ("ckq_n", "en180_b")),
+    "lo_qn": (("ckq_p", "en240_b"), ("ckq_n", "en300_b")),
 }
 
 
@@ -89,21 +93,6 @@ def line(waves, name):
 
 def node(waves, name):
     return vector(waves, f"v(xlo.{name})")
-
-
-def required_timing(corner):
-    """Setup and hold that the flip-flop needs at the corner, from its delay table."""
-    if not TIMING.is_file():
-        raise WaveError(f"{TIMING.name} is missing: run python3 -m upmixer.delay")
-    with open(TIMING, "rb") as handle:
-        table = tomllib.load(handle)
-    digest = delay.netlist_digest(FLIP_FLOP)
-    if table.get("flip_flop_sha256") != digest:
-        raise WaveError(f"{TIMING.name} was made for another tspc_dff.sp: run python3 -m upmixer.delay")
-    if corner not in table.get("corner", {}):
-        raise WaveError(f"{TIMING.name} has no corner {corner}")
-    entry = table["corner"][corner]
-    return entry["setup_ps"] * 1e-12, entry["hold_ps"] * 1e-12
 
 
 # ----------------------------------------------------------------------------
@@ -278,29 +267,52 @@ def start_cycles(waves, vdd, run):
     return math.ceil(settled / PERIOD_S)
 
 
-def slack(waves, vdd, setup_s, hold_s, run):
-    """Worst setup and hold slack over the four retiming flip-flops.
+def enable_changes(time, values, vdd):
+    """Each change of an enable as (leaving, settled): the times at which it has
+    moved SETTLE_FRACTION of the swing from its old rail and come within
+    SETTLE_FRACTION of its new one."""
+    low, high = SETTLE_FRACTION * vdd, (1 - SETTLE_FRACTION) * vdd
+    changes = []
+    for rising, start_level, end_level in ((True, low, high), (False, high, low)):
+        starts = level_crossings(time, values, start_level, rising)
+        for end in level_crossings(time, values, end_level, rising):
+            before = starts[starts <= end]
+            if before.size:
+                changes.append((before[-1], end))
+    return sorted(changes)
 
-    Margins are taken at vdd/2 on the flip-flop's own clock and data pins,
-    from the last data change before each rising clock edge (setup) and to the
-    first one after it (hold), then reduced by the flip-flop's need.
+
+def slack(waves, vdd, run):
+    """Worst setup and hold slack of the twelve mux inputs in the window.
+
+    Setup runs from an enable settling to the first rising edge of the clock
+    that selects it after the enable began to move, and hold from the falling
+    edge that ended the last selection before the move to the enable leaving
+    its old level. Every input of every mux counts, so an enable shared by an
+    I and a Q mux is judged against both clocks.
     """
     time = vector(waves, "time")
     start = window_start(waves)
+    level = SELECT_FRACTION * vdd
     setups, holds = [], []
-    for clock_name, data_name in FLIP_FLOPS.values():
-        data = node(waves, data_name)
-        edges = level_crossings(time, node(waves, clock_name), vdd / 2, True)
-        changes = np.sort(np.concatenate([level_crossings(time, data, vdd / 2, True),
-                                          level_crossings(time, data, vdd / 2, False)]))
-        for edge in edges[edges >= start]:
-            before = changes[changes < edge]
-            after = changes[changes > edge]
-            if before.size and after.size:
-                setups.append(edge - before[-1] - setup_s)
-                holds.append(after[0] - edge - hold_s)
+    for inputs in MUXES.values():
+        for clock_name, enable_name in inputs:
+            clock = node(waves, clock_name)
+            takes = level_crossings(time, clock, level, True)
+            releases = level_crossings(time, clock, level, False)
+            for leaving, settled in enable_changes(time, node(waves, enable_name), vdd):
+                if leaving < start:
+                    continue
+                later = takes[takes > leaving]
+                earlier = takes[takes < leaving]
+                if not (later.size and earlier.size):
+                    continue
+                ends = releases[releases > earlier[-1]]
+                if ends.size:
+                    setups.append(later[0] - settled)
+                    holds.append(leaving - ends[0])
     if not setups:
-        raise WaveError(f"run {run} shows no clocked data change in the measured window")
+        raise WaveError(f"run {run} shows no enable change between select edges in the measured window")
     return min(setups), min(holds)
 
 
@@ -318,7 +330,7 @@ def supply(waves, run):
     return float(np.mean(vector(waves, "v(vdd_lo)")))
 
 
-def figures(runs, corner):
+def figures(runs):
     """runs maps each name of RUNS to its waveforms.
 
     A figure that the waveforms cannot give (no handover to cross or to pair)
@@ -327,7 +339,6 @@ def figures(runs, corner):
     missing = [run for run in RUNS if run not in runs]
     if missing:
         raise WaveError(f"no waveforms of run {', '.join(missing)}")
-    setup_s, hold_s = required_timing(corner)
     widths, drops, skews, setups, holds, starts = [], [], [], [], [], []
     for run in RUNS:
         waves = runs[run]
@@ -337,7 +348,7 @@ def figures(runs, corner):
             widths.append(width)
             drops += crossing
             skews += skew(waves, vdd)
-        setup, hold = slack(waves, vdd, setup_s, hold_s, run)
+        setup, hold = slack(waves, vdd, run)
         setups.append(setup)
         holds.append(hold)
         starts.append(start_cycles(waves, vdd, run))
@@ -362,13 +373,10 @@ def figures(runs, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
-    if not arguments.corner:
-        parser.error("no corner: set SIGNOFF_CORNER or pass --corner")
     try:
         runs = {run: read_waves(Path(arguments.folder) / WAVES.format(run=run)) for run in RUNS}
-        results = figures(runs, arguments.corner)
+        results = figures(runs)
     except WaveError as error:
         print(f"lo_post: {error}", file=sys.stderr)
         return 1

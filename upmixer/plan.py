@@ -17,7 +17,7 @@ BIN_LO3 = 257
 BIN_BASEBAND = 1
 
 # tone bench schedule
-STEPS = 7
+STEPS = 6
 GUARD_S = 10e-9
 SETTLE_S = 30e-9
 LEVEL_DBM = -6.0

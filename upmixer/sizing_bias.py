@@ -17,6 +17,8 @@ from upmixer import gmid, kit
 
 BIAS = kit.ROOT / "circuits" / "bias.sp"
 GM = kit.ROOT / "circuits" / "gm.sp"
+QUAD = kit.ROOT / "circuits" / "quad.sp"
+CORE = kit.ROOT / "circuits" / "mixer_core.sp"
 DRIVER = kit.ROOT / "circuits" / "out_driver.sp"
 STARTUP = kit.ROOT / "benches" / "startup.sp"
 REFERENCE = kit.ROOT / "upmixer" / "data" / "reference_current.toml"
@@ -24,12 +26,9 @@ COMMAND = "python3 -m upmixer.sizing_bias"
 
 # targets
 BRANCH_A = 25e-6
-CORE_GM_ID = 10.0
-CORE_LENGTH_UM = 1.0
 RATIO_K = 4
-GM_SIDE_A = 1e-3
 REPLICA_SCALE = 4
-DRIVER_TAIL_A = 6e-3
+DRIVER_TAIL_A = 8e-3
 TAIL_VDS_V = 0.29
 INPUT_VDS_V = 0.37
 RPPD_WIDTH_UM = 1.0
@@ -124,37 +123,49 @@ def opened_loop(corner, resistor_length_um=None):
 # ----------------------------------------------------------------------------
 
 def core_sizes():
-    table = gmid.sweep("tt", lengths_um=(CORE_LENGTH_UM,), vds=0.5)[CORE_LENGTH_UM]
-    density = gmid.at(table, "gm_id", CORE_GM_ID, "id_w")
+    """XM1 at the driver input's length and current density, then XR1 for BRANCH_A at tt."""
+    _, _, pair = device(DRIVER, "XM1")
+    length_um = microns(pair["l"])
+    density = DRIVER_TAIL_A / (microns(pair["w"]) * 1e-6)
     width_um = BRANCH_A / density * 1e6
+    table = gmid.sweep("tt", lengths_um=(length_um,), vds=0.5)[length_um]
+    gm_id = float(np.interp(density, table["id_w"], table["gm_id"]))
     # gm of XM1 is (2/R)(1 - 1/sqrt(K)), so R = 1/gm for K = 4
-    ohm = 2 * (1 - 1 / math.sqrt(RATIO_K)) / (CORE_GM_ID * BRANCH_A)
+    ohm = 2 * (1 - 1 / math.sqrt(RATIO_K)) / (gm_id * BRANCH_A)
     sheet = resistance("rppd", RPPD_WIDTH_UM, 10.0) / 10.0
-    print(f"XM1 unit         W = {width_um:.2f} um at L = {CORE_LENGTH_UM} um, gm/ID {CORE_GM_ID}")
+    print(f"XM1 unit         W = {width_um:.2f} um at L = {length_um} um, {density:.1f} A/m, gm/ID {gm_id:.1f}")
     print(f"XR1 first guess  {ohm:.0f} ohm, rppd l = {ohm / sheet:.1f} um at w = {RPPD_WIDTH_UM} um")
 
     # trim the resistor so the closed loop carries the target at tt
-    low, high = 0.5 * ohm / sheet, 2.0 * ohm / sheet
+    low, high = 0.5 * ohm / sheet, 3.0 * ohm / sheet
     for _ in range(14):
         middle = 0.5 * (low + high)
         loop_a, _ = opened_loop("tt", middle)
         low, high = (middle, high) if loop_a > BRANCH_A else (low, middle)
-    length_um = 0.5 * (low + high)
-    print(f"XR1 trimmed      rppd w = {RPPD_WIDTH_UM} um, l = {length_um:.1f} um for {BRANCH_A * 1e6:.0f} uA at tt")
-    return length_um
+    trimmed_um = 0.5 * (low + high)
+    print(f"XR1 trimmed      rppd w = {RPPD_WIDTH_UM} um, l = {trimmed_um:.1f} um for {BRANCH_A * 1e6:.0f} uA at tt")
+    return {"XM1": {"w": f"{width_um:.3g}u", "l": pair["l"]},
+            "XM2": {"w": f"{RATIO_K * width_um:.3g}u", "l": pair["l"]},
+            "XR1": {"l": f"{trimmed_um:.1f}u"}}
 
 
 def replica_sizes():
+    """Quarter transconductor side, quarter switch and its share of one load."""
     _, _, pair = device(GM, "XM1")
     _, _, degeneration = device(GM, "XR1")
+    _, _, switch = device(QUAD, "XM1")
+    _, _, load = device(CORE, "XRL1")
     width_um = microns(pair["w"]) / REPLICA_SCALE
-    fingers = int(pair["ng"]) // REPLICA_SCALE
-    print(f"vcm replica      XM9 w={width_um:g}u l={pair['l']} ng={fingers}, "
-          f"{REPLICA_SCALE} x rsil w={degeneration['w']} l={degeneration['l']} in series, "
-          f"mirror ratio {GM_SIDE_A / REPLICA_SCALE / BRANCH_A:g}")
-    expected = {"XM9": {"w": f"{width_um:g}u", "l": pair["l"], "ng": str(fingers)}}
-    for name in ("XR2", "XR3", "XR4", "XR5"):
-        expected[name] = {"w": degeneration["w"], "l": degeneration["l"]}
+    print(f"vcm replica      XM9 w={width_um:g}u l={pair['l']}, XM8 w={microns(switch['w']) / REPLICA_SCALE:g}u "
+          f"l={switch['l']}, {REPLICA_SCALE} degenerations and {2 * REPLICA_SCALE} loads in series")
+    expected = {
+        "XM9": {"w": f"{width_um:g}u", "l": pair["l"], "ng": str(int(pair["ng"]) // REPLICA_SCALE)},
+        "XM8": {"w": f"{microns(switch['w']) / REPLICA_SCALE:g}u", "l": switch["l"]},
+    }
+    for k in range(REPLICA_SCALE):
+        expected[f"XR{10 + k}"] = {"w": degeneration["w"], "l": degeneration["l"]}
+    for k in range(2 * REPLICA_SCALE):
+        expected[f"XR{2 + k}"] = {"w": load["w"], "l": load["l"]}
     return expected
 
 
@@ -164,7 +175,7 @@ def vgs_at(density, length_um, vds, vsb):
 
 
 def vgate_drop(density, length_um):
-    """Drop on XR6 that puts the driver tail at TAIL_VDS_V.
+    """Drop on XR23 that puts the driver tail at TAIL_VDS_V.
 
     The diode replica XM11 runs at a higher VDS than the driver's input device,
     and its short channel then needs less VGS, so the drop exceeds the tail VDS.
@@ -186,9 +197,9 @@ def driver_replica_sizes():
     ohm = drop / branch_a
     length_um = ohm / (resistance("rppd", RPPD_WIDTH_UM, 10.0) / 10.0)
     print(f"driver replicas  one finger each, {branch_a * 1e6:.0f} uA a branch, mirror ratio {branch_a / BRANCH_A:g}")
-    print(f"XR6              {drop:.3f} V, {ohm:.0f} ohm, rppd l = {length_um:.1f} um for {TAIL_VDS_V} V of tail VDS at tt")
+    print(f"XR23             {drop:.3f} V, {ohm:.0f} ohm, rppd l = {length_um:.1f} um for {TAIL_VDS_V} V of tail VDS at tt")
     return {
-        "XR6": {"l": f"{length_um:.1f}u"},
+        "XR23": {"l": f"{length_um:.1f}u"},
         "XM11": {"w": f"{microns(pair['w']) / int(pair['ng']):g}u", "l": pair["l"], "ng": "1"},
         "XM13": {"w": f"{microns(pair['w']) / int(pair['ng']):g}u", "l": pair["l"], "ng": "1"},
         "XM14": {"w": f"{microns(tail['w']) / fingers:g}u", "l": tail["l"], "ng": "1"},
@@ -227,9 +238,7 @@ def write_reference():
 
 
 def main():
-    length_um = core_sizes()
-    expected = replica_sizes() | driver_replica_sizes()
-    expected["XR1"] = {"l": f"{length_um:.1f}u"}
+    expected = core_sizes() | replica_sizes() | driver_replica_sizes()
     stale = check(expected)
     for item in stale:
         print(f"stale in bias.sp: {item}")

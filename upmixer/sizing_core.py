@@ -8,32 +8,39 @@ import math
 from upmixer import gmid, kit
 
 CORNER = "tt"
-SIDE_A = 1e-3
+VDD = 1.2
+SIDE_A = 0.75e-3
 FINGER_UM = 4.0
 
 # transconductor
-GM_ID = 14.0
+# gm*R of 3 makes Gm follow 1/R of rsil. The bias loop holds the replica's
+# degeneration drop at vdd/9 and so sets the core current.
+GM_ID = 23.0
 GM_LENGTH_UM = 0.5
-GM_VDS, GM_VSB = 0.35, 0.09
-DEGENERATION_V = 0.09
+GM_VDS, GM_VSB = 0.2, 0.15
+DEGENERATION_V = VDD / 9
 
 # switches and dump halves
-SWITCH_GM_ID = 7.0
-SWITCH_LENGTH_UM = 0.5
-SWITCH_VDS, SWITCH_VSB = 0.3, 0.55
+# The density and length trade the switch margin at ff_85C_1v32 against the
+# transconductor's headroom at sf_85C_1v08. The dump halves' rout falls with
+# them, and the floor is not reached.
+SWITCH_DENSITY = 16.7
+SWITCH_LENGTH_UM = 1.5
+SWITCH_FINGER_UM = 3.75
+SWITCH_VDS, SWITCH_VSB = 0.55, 0.45
 DUMP_ROUT_MIN_OHM = 25e3
 
 # loads
-LOAD_DROP_V = 0.3
+LOAD_DROP_V = VDD / 6
 LOAD_A = 2 * SIDE_A
-RSIL_WIDTH_UM = {"degeneration": 4.0, "load": 6.0}
+RSIL_WIDTH_UM = {"degeneration": 4.0, "load": 3.0}
 FUNDAMENTAL = 4 / math.pi * math.cos(math.pi / 6)
 
 
-def fingers(width_um, multiple=2):
+def fingers(width_um, multiple=2, finger_um=FINGER_UM):
     """Rounds a width to whole fingers, an even count by default."""
-    count = max(multiple, multiple * round(width_um / FINGER_UM / multiple))
-    return count * FINGER_UM, count
+    count = max(multiple, multiple * round(width_um / finger_um / multiple))
+    return count * finger_um, count
 
 
 def rsil_fit(width_um, corner=CORNER):
@@ -78,12 +85,13 @@ def main():
 
     # switches at equal density with the dump halves
     table = gmid.sweep(CORNER, (SWITCH_LENGTH_UM,), SWITCH_VDS, SWITCH_VSB)[SWITCH_LENGTH_UM]
-    density = gmid.at(table, "gm_id", SWITCH_GM_ID, "id_w")
-    switch_width, switch_fingers = fingers(SIDE_A / density * 1e6, multiple=4)
-    switch_vgs = gmid.at(table, "gm_id", SWITCH_GM_ID, "vgs")
-    switch_vdsat = gmid.at(table, "gm_id", SWITCH_GM_ID, "vdsat")
-    dump_rout = 1 / (gmid.at(table, "gm_id", SWITCH_GM_ID, "gds_id") * SIDE_A / 2)
-    line_cap = 2 * switch_width * 1e-6 * gmid.at(table, "gm_id", SWITCH_GM_ID, "cgg_w")
+    switch_width, switch_fingers = fingers(SIDE_A / SWITCH_DENSITY * 1e6, multiple=4, finger_um=SWITCH_FINGER_UM)
+    switch_gm_id = gmid.at(table, "id_w", SWITCH_DENSITY, "gm_id")
+    switch_vgs = gmid.at(table, "id_w", SWITCH_DENSITY, "vgs")
+    switch_vdsat = gmid.at(table, "id_w", SWITCH_DENSITY, "vdsat")
+    dump_rout = 1 / (gmid.at(table, "id_w", SWITCH_DENSITY, "gds_id") * SIDE_A / 2)
+    line_cap = 2 * switch_width * 1e-6 * gmid.at(table, "id_w", SWITCH_DENSITY, "cgg_w")
+    line_area = 2 * switch_width * SWITCH_LENGTH_UM
 
     # conversion gain before the output pole
     transconductance = gm / (1 + gm * degeneration)
@@ -96,12 +104,12 @@ def main():
     print(f"{'degeneration rsil':<24} {RSIL_WIDTH_UM['degeneration']:7.1f} {degeneration_length:6.1f} {'':>4}  "
           f"{degeneration:.0f} ohm, gm*R {gm * degeneration:.2f}")
     print(f"{'switch':<24} {switch_width:7.1f} {SWITCH_LENGTH_UM:6.2f} {switch_fingers:4d}  "
-          f"VGS {switch_vgs:.3f} V, VDSAT {switch_vdsat:.3f} V at VSB {SWITCH_VSB} V")
+          f"gm/ID {switch_gm_id:.1f}, VGS {switch_vgs:.3f} V, VDSAT {switch_vdsat:.3f} V at VSB {SWITCH_VSB} V")
     print(f"{'dump half':<24} {switch_width / 2:7.1f} {SWITCH_LENGTH_UM:6.2f} {switch_fingers // 2:4d}  "
           f"rout {dump_rout / 1e3:.1f} kohm at VDS {SWITCH_VDS} V (floor {DUMP_ROUT_MIN_OHM / 1e3:.0f} kohm)")
     print(f"{'load rsil':<24} {RSIL_WIDTH_UM['load']:7.1f} {load_length:6.1f} {'':>4}  "
-          f"{load:.0f} ohm, {LOAD_DROP_V} V at {LOAD_A * 1e3:g} mA")
-    print(f"LO line load, two switch gates: {line_cap * 1e15:.0f} fF")
+          f"{load:.0f} ohm, {LOAD_DROP_V:.3f} V at {LOAD_A * 1e3:g} mA")
+    print(f"LO line load, two switch gates: {line_area:.0f} um2, {line_cap * 1e15:.0f} fF")
     print(f"gain before the output pole: {gain_db:.2f} dB (Gm {transconductance * 1e3:.2f} mS)")
     print("quarter replica for vcm: transconductor W/4 with four degeneration resistors in series,"
           f" {SIDE_A / 4 * 1e6:.0f} uA")

@@ -33,6 +33,22 @@ tt and 7.5 % at ff_85C_1v32.
 The diode replica of the driver input runs at a higher VDS than the driver and
 needs less VGS. The sizing now adds that VGS difference from the gm/ID tables.
 
+### 1.5 vcm error amplifier in triode
+
+The first error amplifier of the vcm loop had an NMOS input pair that sensed
+the replica's load node at about 0.97 V. With vcm near 0.47 V its output
+device sat in triode, and the replica drop settled at 0.231 V instead of
+0.2 V (core bench, tt, schematic). The amplifier now has a PMOS input pair
+that senses the replica's degeneration node.
+
+### 1.6 Start-up of 3.6 us at ss_m40C_1v08
+
+With the reference device moved to L = 0.13 um, to track the driver's input
+devices, the reference took 3.6 us to start at ss_m40C_1v08. XM6 turned the
+start-up off with ngate at 0.39 V, against the running core's 0.66 V. XM6 is
+now weak (1 um by 4 um) and XM7 is 8 um wide. The startup bench gives 0.15 to
+0.61 us over the five corners (schematic).
+
 ## 2 Output driver
 
 ### 2.1 Coupling loss of 1.66 dB
@@ -60,6 +76,11 @@ core bench gives 3fLO - fBB at -38.2 dBc at tt. Not fixed. A longer channel
 headroom at ss_m40C_1v08, at its budget. A larger load-to-gate voltage needs a
 change of the architecture or of the bias (a core current set by a fixed
 voltage across rsil, or a smaller load drop with more gain in the driver).
+The core current is now set by a voltage across rsil (3.2), and switches and
+dump halves have L = 1.5 um, which gives 11.9 kOhm at tt (core bench,
+schematic). Reaching 25 kOhm at 0.375 mA a half needs about L = 3 um, about
+270 um2 of gate on each LO line, and about 0.1 V less transconductor headroom
+at sf_85C_1v08. Not fixed.
 
 ### 3.2 Quad and dump out of saturation at the hot corners
 
@@ -68,13 +89,31 @@ of -0.100 V at sf_85C_1v08 and -0.059 V at ff_85C_1v32. At sf_85C_1v08 the
 load drop is 0.40 V, not 0.3 V, because rsil is at its high corner and its
 temperature coefficient adds. At ff_85C_1v32 the threshold is lowest, and the
 bias block's reference is 1.52 times its tt value, which takes the margin to
--0.18 V. Not fixed.
+-0.18 V. Fixed: a loop in the bias block holds the drop across a replica's
+rsil degeneration at vdd/9, so the core current is a voltage over rsil and
+the load drop is vdd/6 by the rsil ratio. The switch margin is now 0.022 V at
+ff_85C_1v32 and 0.074 V at sf_85C_1v08 in the worst common-mode case (core
+bench, schematic).
 
 ### 3.3 DC estimate of transconductor headroom optimistic
 
 The sizing's DC estimate of VDS - VDSAT at ss_m40C_1v08 was 0.14 V to 0.17 V
 above the core bench's figure, because the drain node dips at each switch
 handover. The sizing keeps a 0.2 V allowance.
+
+### 3.4 Chain gain of 5.8 dB at tt
+
+With 0.5 mA a side, gm R of 3 and the first cut's 11 ohm driver
+degeneration, the chain gain was 5.78 dB at tt and 3.60 dB at sf_85C_1v08
+(core bench, schematic). The transconductors now run 0.75 mA a side at gm/ID
+23 with the drop at vdd/9, and the driver 8 mA a side from a reference device
+of its own length and current density.
+
+### 3.5 Long switches and the transconductor headroom
+
+Switches of L = 2 um left the transconductor in triode at -6 dBm. Those
+margins were read on the bench start of 4.6, so the figure is uncertain. The
+switches and dump halves are 1.5 um long.
 
 ## 4 Benches
 
@@ -108,6 +147,23 @@ have no DC path, as in the lo bench, where a 1 Tohm shunt on every node had
 fixed it. The shunt is now set in the common part of the tone and imbalance
 benches.
 
+### 4.5 Balun without a DC path after alter
+
+Changing a source with `alter` between two transients lost the coupled
+balun's DC path at the next operating point (rf_p at 0 V, 0.3 mA of supply
+instead of 17 mA), which a 10-line deck reproduced. The core and driver
+benches use `alterparam` and `reset`. Note also that `vector(4)` in ngspice
+holds 0, 1, 2 and 3, not zeros.
+
+### 4.6 Core bench started with every LO line low
+
+With every LO line low at the operating point, the transconductors sat in
+triode. When switching began, their gate charge, drawn through the bench's
+floating sources on vcm, moved vcm by about 0.1 V, and the loop took over
+60 ns to recover, so the bench read a switch margin of 0.009 V and CIM3 of
+-40 dBc. The core bench now starts at 15 LO degrees, with lo_ip and lo_qn
+high.
+
 ## 5 LO generator
 
 ### 5.1 Flip-flop output rises earlier than it falls
@@ -118,7 +174,8 @@ pull-down cut the difference to 13 ps at tt but left 19 ps at sf_85C_1v08, and
 0.6 um overshot by 31 ps. A skew set by one device size does not hold the 3 ps
 width budget over the corners, so each line's last stage is an OR of the line
 and its own delayed copy, and both edges of a phase and of a gap pass through
-stages of the same kind.
+stages of the same kind. This did not hold over the corners (5.3), and the
+flip-flop chain was replaced by the mux design of 5.6.
 
 ### 5.2 Control-block names in the lo bench
 
@@ -134,8 +191,8 @@ is timed by one flip-flop edge through two different paths: a phase falls
 through four inverters and rises through two, and a gap rises through the
 stacked pull-up of its NOR and falls through its pull-down and four inverters.
 The NOR pull-down width that equalises the two at tt does not track the slow
-stacked PMOS at the cold low-supply corner. Not fixed. A fix must time the
-phase and the gap of every handover through stages of the same kind.
+stacked PMOS at the cold low-supply corner. Fixed by the mux design of 5.6, in which every line edge is a clock edge
+through one kind of mux and chain.
 
 ### 5.4 Gap pulse lost with a 5 % clock duty error at ss_m40C_1v08
 
@@ -146,9 +203,8 @@ their outputs stay high for 483 ps instead of 426 ps, and both I outputs are
 low together for only 157 ps. The duty error moves the negative-clock outputs
 by 21 ps and cuts one of these intervals to 132 ps, which the NOR's stacked
 pull-up does not turn into a gap pulse at the cold low-supply corner. Setup
-slack stays positive (21 ps at least). Not fixed. The fix is the same as for
-5.1 and 5.3: the gap must not depend on the flip-flop's rise and fall being
-equal.
+slack stays positive (21 ps at least). Fixed by the mux design of 5.6, in which a gap is bounded by two clock edges
+and no flip-flop edge.
 
 ### 5.5 Image rejection of 32.5 dB in a mismatch sample
 
@@ -162,9 +218,56 @@ from the clock receivers through the flip-flops and the phase inverters to the
 line drivers. Four times wider delay inverters and twice wider flip-flops
 left the worst case at 8.2 and 7.8 ps. With the kit's 2 nm length mismatch set
 to zero, the rms fell to 2.7 ps, so the length mismatch of the minimum-length
-devices, which does not scale with width, gives about half of the error. Not
-fixed. The LO generator needs fewer stages between the common clock and the
-lines, or longer channels on them.
+devices, which does not scale with width, gives about half of the error. The
+mux design of 5.6 has six stages after each shared clock edge instead of
+eleven.
+
+### 5.6 Mux LO generator
+
+The LO generator was rebuilt around six identical transmission-gate muxes
+selected by the buffered 3xLO clocks, each followed by three inverters. Their
+inputs come from a self-starting ring of six dynamic latches. The entries
+5.7 to 5.12 were met while it was designed.
+
+### 5.7 Enables too slow for their window
+
+The mux inputs must settle within 30 LO degrees (107 ps) of the select edge
+that releases them. Latches clocked from the mux clock buffers settled 20 to 30
+degrees after the I edge at tt and over 30 at ss_m40C_1v08, so the lo_qp edges
+followed the enable instead of the clock. The latch clocks now come from
+receivers of their own on the clock pins, and the latches were widened.
+
+### 5.8 Start gate on dynamic nodes
+
+An OR taken from the latches' dynamic nodes slowed two latches by about 10
+degrees. It was replaced by a static NAND of two enables. At 1 um that NAND
+was 95 ps late at ss_m40C_1v08, and it is now 6 um and 8 um wide.
+
+### 5.9 Systematic I/Q skew of 2.7 ps at tt
+
+MOS-capacitor dummies on the Q clock receivers did not load them as the real
+latch clock gates load the I receivers. Identical receivers now hang on all
+four pins.
+
+### 5.10 Gaps 10 ps narrow at ss_m40C_1v08
+
+An overloaded first inverter after the mux (2 um pull-down) did not settle
+within a 60-degree gap pulse. Weakening the middle stage's pull-up for overlap
+then gave gaps 16 ps wide. The chain is now balanced, and the overlap comes
+from the last stage alone, whose pull-up is four times its pull-down.
+
+### 5.11 Q edges late from shared enables
+
+At an I edge the enables that feed the switching I muxes also drive the
+input node of a Q mux, which made the Q lines 1.3 to 1.9 ps late at tt and up
+to 5.2 ps at ss_m40C_1v08. Enable drivers of 24 um and 12 um cut this to 0.4
+to 0.7 ps at tt.
+
+### 5.12 Clocked-inverter mux
+
+A mux of two clocked inverters gave 0.2 ps of skew at tt, but its widths were
+4 to 11 ps off at ss_m40C_1v08 and sf_85C_1v08, so the transmission-gate mux
+was kept.
 
 ## 6 Whole circuit
 
