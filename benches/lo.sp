@@ -15,9 +15,10 @@ lo generator on the mixer core, started from every ring state
 .param start1  = 0
 .param start2  = 0
 
-* The latches' dynamic nodes float at DC, and the operating point fails at
-* ss_m40C_1v08 without a path to ground. 1 Tohm per node adds 1 pA/V.
-.option rshunt=1e12
+* The latches' dynamic nodes float at DC. With 1 Tohm per node the operating
+* point failed in three of eight mismatch samples at tt, and with 1 Gohm it
+* solves. 1 nA/V moves a latch node by about 0.02 mV in a 60-degree hold.
+.option rshunt=1e9
 
 * ----------------------------------------------------------------------------
 * Supplies and baseband

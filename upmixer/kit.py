@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "upconverter.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
@@ -29,9 +30,13 @@ def pdk_root():
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    """The specification's corners, then the crossings that make crossings runs."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        found.update({corner["name"]: corner for corner in table["corner"]})
+    return found
 
 
 def header(corner_name, mismatch=False):
