@@ -8,7 +8,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CROSSINGS := fs_m40C_1v08,fs_85C_1v08,ff_85C_1v08,ss_m40C_1v08_bcs,ff_85C_1v32_wcs
 
-.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings gds test signoff check clean
+.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings gds extracted test signoff check clean
 
 # Python packages that the product code and its tests import
 deps:
@@ -34,9 +34,15 @@ crossings: deps
 	$(SIGNOFF) sim benches/crossings.toml lo core driver startup --corner $(CROSSINGS) --out build/crossings
 
 # drawn mixer core, never committed
-gds:
+gds: deps
 	@mkdir -p build/gds
 	$(PYTHON) layout/mixer_core.py build/gds/mixer_core.gds
+
+# Magic's extraction with each device's fingers merged, for the benches
+extracted: gds
+	$(SIGNOFF) extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice circuits/mixer_core.sp \
+	    build/extracted/mixer_core_merged.spice
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -48,7 +54,7 @@ signoff:
 	    tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
 
-check: test
+check: test extracted
 	$(MAKE) signoff
 
 clean:

@@ -52,13 +52,13 @@ Rqn  sqn  ck3q_n 100
 xlo  ck3i_p ck3i_n ck3q_p ck3q_n lo_ip lo_in lo_qp lo_qn gap_i gap_q vdd_lo 0 lo_gen
 xmc  vcm vcm vcm vcm lo_ip lo_in lo_qp lo_qn gap_i gap_q out_p out_n vdd 0 mixer_core
 
-* the same 30 fF per line as at the top level
-Cw_ip  lo_ip 0 30f
-Cw_in  lo_in 0 30f
-Cw_qp  lo_qp 0 30f
-Cw_qn  lo_qn 0 30f
-Cw_gi  gap_i 0 30f
-Cw_gq  gap_q 0 30f
+* the same 10 fF per line as at the top level, to the drawn core's edge
+Cw_ip  lo_ip 0 10f
+Cw_in  lo_in 0 10f
+Cw_qp  lo_qp 0 10f
+Cw_qn  lo_qn 0 10f
+Cw_gi  gap_i 0 10f
+Cw_gq  gap_q 0 10f
 
 * start state of the ring's three slave latches, 1 for an asserted slot
 .ic v(xlo.r0)={start0*vdd} v(xlo.en0_b)={(1-start0)*vdd}

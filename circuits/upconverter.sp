@@ -16,15 +16,16 @@ xdrv   mix_p mix_n rf_p rf_n vgate nbias vdd vss out_driver
 xbias  vcm vgate nbias vdd vss bias
 
 * estimated wire loads
-* About 0.2 fF/um of Metal3 over substrate. The six LO lines run about 150 um
-* from the drivers to the far quad, the core outputs 60 um to the driver, and
-* the open drains 100 um to the pad ring.
-Cw_lo_ip  lo_ip  vss 30f
-Cw_lo_in  lo_in  vss 30f
-Cw_lo_qp  lo_qp  vss 30f
-Cw_lo_qn  lo_qn  vss 30f
-Cw_gap_i  gap_i  vss 30f
-Cw_gap_q  gap_q  vss 30f
+* About 0.2 fF/um of Metal3 over substrate. The six LO lines run about 50 um
+* from the drivers to the core's edge, the core outputs 60 um to the driver,
+* and the open drains 100 um to the pad ring. The lines inside the drawn core
+* come from its extraction.
+Cw_lo_ip  lo_ip  vss 10f
+Cw_lo_in  lo_in  vss 10f
+Cw_lo_qp  lo_qp  vss 10f
+Cw_lo_qn  lo_qn  vss 10f
+Cw_gap_i  gap_i  vss 10f
+Cw_gap_q  gap_q  vss 10f
 Cw_mix_p  mix_p  vss 12f
 Cw_mix_n  mix_n  vss 12f
 Cw_rf_p   rf_p   vss 20f

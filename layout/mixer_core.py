@@ -1,0 +1,513 @@
+# ----------------------------------------------------------------------------
+# mixer_core.py  common-centroid layout of the mixer core
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import subprocess
+import sys
+
+import gdstk
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+# Transistors carry their total width and gate count as in the schematic.
+# Each transconductor device is split into units of equal gates, and each
+# degeneration into an odd number of equal series segments.
+#            w (um)  l (um)  ng   units
+GM      = (1136.0, 0.5,    284, 4)
+SWITCH  = (45.0,   1.5,    12,  1)
+DUMP    = (22.5,   1.5,    6,   1)
+
+#            w (um)  l (um)  segments
+DEGEN   = (4.0,    100.8,  5)
+LOAD    = (3.0,    56.2,   1)
+
+DUMMY_GATES = 2
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# Transconductor units in two rows, (gate, source, drain). Each device's four
+# units share one centroid, and the lower row is drawn mirrored.
+IP = ("bbi_p", "si_p", "di_p")
+IN = ("bbi_n", "si_n", "di_n")
+QP = ("bbq_p", "sq_p", "dq_p")
+QN = ("bbq_n", "sq_n", "dq_n")
+GM_UPPER = [IP, QP, IN, QN, QN, IN, QP, IP]
+GM_LOWER = [QN, IN, QP, IP, IP, QP, IN, QN]
+
+# Quad rows, (kind, gate, source, drain). The columns pair up about the
+# centre, so every drain and source net has its devices centred on the array:
+# each load takes two switches and two dumps in each row. The Q quad takes
+# lo_qn as its p phase, as in the schematic.
+QUAD_LOWER = [
+    ("dump", "gap_i", "di_p", "out_p"), ("switch", "lo_ip", "di_p", "out_p"),
+    ("switch", "lo_qp", "dq_p", "out_n"), ("dump", "gap_q", "dq_p", "out_n"),
+    ("dump", "gap_q", "dq_n", "out_n"), ("switch", "lo_qn", "dq_n", "out_n"),
+    ("switch", "lo_in", "di_n", "out_p"), ("dump", "gap_i", "di_n", "out_p"),
+]
+QUAD_UPPER = [
+    ("dump", "gap_i", "di_n", "out_n"), ("switch", "lo_ip", "di_n", "out_n"),
+    ("switch", "lo_qp", "dq_n", "out_p"), ("dump", "gap_q", "dq_n", "out_p"),
+    ("dump", "gap_q", "dq_p", "out_p"), ("switch", "lo_qn", "dq_p", "out_p"),
+    ("switch", "lo_in", "di_p", "out_n"), ("dump", "gap_i", "di_p", "out_n"),
+]
+
+# Degeneration resistors sit in alternate gaps of the lower transconductor row
+DEGEN_NETS = ["si_p", "sq_p", "sq_n", "si_n"]
+DEGEN_GAPS = [1, 3, 5, 7]
+
+# Track order of each channel, bottom up. In the middle and output channels a
+# vss shield lies on each side of every track, so the four drains, the six LO
+# lines and the two outputs each see the same neighbours.
+SHARED_TRACKS = ["si_p", "sq_p", "bbi_p", "bbq_p", "bbq_n", "bbi_n", "sq_n", "si_n"]
+DRAIN_TRACKS = ["di_p", "dq_p", "dq_n", "di_n"]
+PHASE_TRACKS = ["lo_ip", "lo_qp", "lo_in", "lo_qn", "gap_i", "gap_q"]
+OUT_TRACKS = ["out_p", "out_n"]
+
+PORTS = ["bbi_p", "bbi_n", "bbq_p", "bbq_n", "lo_ip", "lo_in", "lo_qp", "lo_qn",
+         "gap_i", "gap_q", "out_p", "out_n", "vdd", "vss"]
+
+# ----------------------------------------------------------------------------
+# Rules and pitches (um)
+# ----------------------------------------------------------------------------
+
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+PIN = {1: (8, 2), 4: (50, 2)}
+
+VIA_SIZE = 0.19
+VIA_SPACE = 0.29
+VIA_ENCLOSURE = 0.05
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+
+UNIT_GAP = 2.0        # Activ to Activ between units, wide enough for a stub
+STUB = 0.8            # Metal3 stub width
+TRACK = 0.8           # Metal4 track width
+TRACK_PITCH = 1.6
+TAP = 0.6             # guard ring Activ width
+TAP_CLEAR = 1.2       # device to guard ring
+CHANNEL_CLEAR = 1.0   # outermost track to the rows around it
+JUMPER_PITCH = 1.6
+SEGMENT_GAP = 1.5     # between resistor segments
+LOAD_GAP = 6.0        # between the inner ends of the two loads
+LOAD_REACH = 2.0      # load end to the far side of its pad
+EDGE = 1.5            # guard ring to the first jumper
+
+GATE_STRAP = (-0.64, -0.18)       # poly, below the fingers
+GATE_METAL1 = (-0.54, -0.28)
+GATE_METAL2 = (-0.74, -0.22)
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+def pcell(folder, name, device, parameters):
+    """Generate one PCell in the kit's own Python and read it back."""
+    path = os.path.join(folder, f"{name}.gds")
+    python = os.environ.get("PYTHON_EXE", "python3")
+    helper = os.path.join(os.path.dirname(os.path.abspath(__file__)), "pcell.py")
+    subprocess.run([python, helper, path, name, device, json.dumps(parameters)], check=True)
+    cell = gdstk.read_gds(path).cells[0]
+    cell.name = name
+    return cell
+
+
+def mos(folder, name, w, l, ng):
+    if abs(w / ng * 100 - round(w / ng * 100)) > 1e-6:
+        sys.exit(f"{name}: finger width {w / ng:g} um is no multiple of 10 nm")
+    return pcell(folder, name, "nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
+
+
+def boxes(cell, layer):
+    found = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    return sorted(((x0, y0, x1, y1) for (x0, y0), (x1, y1) in found), key=lambda b: (b[0], b[1]))
+
+
+class Transistor:
+    """A PCell nmos with its gate fingers and source and drain strips, read from the GDS."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        activ = boxes(cell, ACTIV)
+        self.x0 = min(b[0] for b in activ)
+        self.x1 = max(b[2] for b in activ)
+        self.height = max(b[3] for b in activ)
+        self.gates = boxes(cell, GATPOLY)
+        self.strips = [b for b in boxes(cell, METAL[1]) if b[3] - b[1] > 0.5]
+        self.width = self.x1 - self.x0
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+top = gdstk.Cell("mixer_core")
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def cut_array(layer, x0, y0, x1, y1, size, space, enclosure):
+    """Fill a box with cuts of one size, centred, at least one."""
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * enclosure - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - 2 * enclosure - size) / pitch + 1e-6) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            rect(layer, x, y, x + size, y + size)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def vias(lower, x0, y0, x1, y1):
+    """Via array from Metal<lower> to Metal<lower + 1> over a box that both metals cover."""
+    cut_array(VIA[lower], x0, y0, x1, y1, VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE)
+
+
+def stack(lower, upper, x, y, size=0.8):
+    """Square via stack centred at (x, y) with a landing on every metal between."""
+    half = size / 2
+    for metal in range(lower, upper + 1):
+        rect(METAL[metal], x - half, y - half, x + half, y + half)
+    for metal in range(lower, upper):
+        vias(metal, x - half, y - half, x + half, y + half)
+
+
+def label(metal, net, x, y, size=0.8):
+    rect(PIN[metal], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    top.add(gdstk.Label(net, (x, y), layer=PIN[metal][0], texttype=PIN[metal][1]))
+
+
+# ----------------------------------------------------------------------------
+# Transistor rows
+# ----------------------------------------------------------------------------
+
+class Row:
+    """Units side by side with a dummy at each end. Mirrored rows put their
+    gate strap on top. Terminal y spans are returned in top coordinates."""
+
+    def __init__(self, units, dummy, y, mirrored):
+        self.units, self.dummy, self.y, self.mirrored = units, dummy, y, mirrored
+        self.height = max(device.height for device, _ in units)
+        self.ties = []
+
+    def ty(self, y):
+        return self.y - y if self.mirrored else self.y + y
+
+    def extent(self):
+        low, high = GATE_METAL2[0], self.height + 0.18
+        return sorted((self.ty(low), self.ty(high)))
+
+    def length(self):
+        widths = [self.dummy.width] * 2 + [device.width for device, _ in self.units]
+        return sum(widths) + UNIT_GAP * (len(widths) - 1)
+
+    def draw(self, x):
+        self.places = []
+        sequence = [(self.dummy, None)] + self.units + [(self.dummy, None)]
+        for device, nets in sequence:
+            x = snap(x)
+            origin = snap(x - device.x0)
+            top.add(gdstk.Reference(device.cell, (origin, self.y), x_reflection=self.mirrored))
+            if nets is None:
+                self.tie(device, origin)
+            else:
+                self.places.append(self.wire(device, origin, nets))
+            x += device.width + UNIT_GAP
+        return self.places
+
+    def box(self, layer, x0, y0, x1, y1):
+        rect(layer, x0, self.ty(y0), x1, self.ty(y1))
+
+    def gate_strap(self, device, origin, with_metal2):
+        gates = device.gates
+        left, right = origin + gates[0][0], origin + gates[-1][2]
+        self.box(GATPOLY, left, GATE_STRAP[0], right, GATE_STRAP[1])
+        for gate in gates:
+            centre = origin + (gate[0] + gate[2]) / 2
+            middle = sum(GATE_METAL1) / 2
+            self.box(CONT, centre - CONT_SIZE / 2, middle - CONT_SIZE / 2,
+                     centre + CONT_SIZE / 2, middle + CONT_SIZE / 2)
+        self.box(METAL[1], left, GATE_METAL1[0], right, GATE_METAL1[1])
+        if with_metal2:
+            self.box(METAL[2], left, GATE_METAL2[0], right, GATE_METAL2[1])
+            low, high = sorted((self.ty(GATE_METAL1[0]), self.ty(GATE_METAL1[1])))
+            vias(1, left, low, right, high)
+        return left, right
+
+    def strap_spans(self, device):
+        """Source strap low, drain strap high, in device coordinates."""
+        width = min(1.0, 0.3 * device.height)
+        source = (0.1 * device.height, 0.1 * device.height + width)
+        drain = (0.9 * device.height - width, 0.9 * device.height)
+        return source, drain
+
+    def wire(self, device, origin, nets):
+        gate_net, source_net, drain_net = nets
+        self.gate_strap(device, origin, True)
+        source, drain = self.strap_spans(device)
+        x0, x1 = origin + device.x0, origin + device.x1
+        for index, strip in enumerate(device.strips):
+            span = source if index % 2 == 0 else drain
+            centre = origin + (strip[0] + strip[2]) / 2
+            half = VIA_SIZE / 2 + VIA_ENCLOSURE
+            self.box(METAL[1], centre - half, span[0], centre + half, span[1])
+            low, high = sorted((self.ty(span[0]), self.ty(span[1])))
+            vias(1, centre - half, low, centre + half, high)
+        for span in (source, drain):
+            self.box(METAL[2], x0, span[0], x1, span[1])
+        gate_y = sorted((self.ty(GATE_METAL2[0]), self.ty(GATE_METAL2[1])))
+        source_y = sorted((self.ty(source[0]), self.ty(source[1])))
+        drain_y = sorted((self.ty(drain[0]), self.ty(drain[1])))
+        return {"x0": x0, "x1": x1, "gate": (gate_net, gate_y), "source": (source_net, source_y),
+                "drain": (drain_net, drain_y)}
+
+    def tie(self, device, origin):
+        """Dummy: gate, source and drain all on the guard ring."""
+        left, right = self.gate_strap(device, origin, False)
+        self.box(METAL[1], origin + device.x0, device.height - 0.3, origin + device.x1, device.height + 0.1)
+        self.ties.append((left, right, GATE_METAL1))
+        self.ties.append((origin + device.x0, origin + device.x1, (device.height - 0.3, device.height + 0.1)))
+
+
+def stub(x, from_y, to_y):
+    """Metal3 stub at x from a strap or pad on Metal2 to a track on Metal4."""
+    half = STUB / 2
+    rect(METAL[3], x - half, min(from_y[0], to_y[0]), x + half, max(from_y[1], to_y[1]))
+    vias(2, x - half, from_y[0], x + half, from_y[1])
+    vias(3, x - half, to_y[0], x + half, to_y[1])
+
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+def main(out):
+    folder = os.path.join(os.path.dirname(os.path.abspath(out)), "pcells")
+    os.makedirs(folder, exist_ok=True)
+
+    # devices
+    gm_w, gm_l, gm_ng, gm_units = GM
+    if gm_ng % gm_units:
+        sys.exit(f"{gm_ng} transconductor gates do not split into {gm_units} units")
+    if len(GM_UPPER) + len(GM_LOWER) != 4 * gm_units:
+        sys.exit("the transconductor rows do not hold every unit")
+    gm_unit = Transistor(mos(folder, "gm_unit", gm_w / gm_units, gm_l, gm_ng // gm_units))
+    gm_dummy = Transistor(mos(folder, "gm_dummy", gm_w / gm_ng * DUMMY_GATES, gm_l, DUMMY_GATES))
+    switch = Transistor(mos(folder, "switch", SWITCH[0], SWITCH[1], SWITCH[2]))
+    dump = Transistor(mos(folder, "dump", DUMP[0], DUMP[1], DUMP[2]))
+    quad_dummy = Transistor(mos(folder, "quad_dummy", SWITCH[0] / SWITCH[2] * DUMMY_GATES, SWITCH[1], DUMMY_GATES))
+    if DEGEN[2] % 2 == 0 or LOAD[2] != 1:
+        sys.exit("a degeneration needs an odd number of segments, and a load one")
+    degen_length = snap(DEGEN[1] / DEGEN[2])
+    degen = pcell(folder, "degen", "rsil", {"w": f"{DEGEN[0]:g}u", "l": f"{degen_length:g}u"})
+    load = pcell(folder, "load", "rsil", {"w": f"{LOAD[0]:g}u", "l": f"{LOAD[1]:g}u"})
+
+    # rows
+    kinds = {"switch": switch, "dump": dump}
+    quad_lower, quad_upper = (Row([(kinds[kind], (gate, source, drain)) for kind, gate, source, drain in devices],
+                                  quad_dummy, 0, False) for devices in (QUAD_LOWER, QUAD_UPPER))
+    upper = Row([(gm_unit, nets) for nets in GM_UPPER], gm_dummy, 0, False)
+    lower = Row([(gm_unit, nets) for nets in GM_LOWER], gm_dummy, 0, True)
+    rows = [lower, upper, quad_lower, quad_upper]
+
+    # vertical plan, bottom up
+    load_width = LOAD[0]
+    y = 0.0
+    bars = [y]
+    degen_y = snap(y + TAP + TAP_CLEAR + 0.6)
+    head_top = degen_y + degen_length + 0.33
+    degen_pad = head_top + 0.6
+    y = degen_pad + 1.0
+    bars.append(y)
+    lower.y = y + TAP + TAP_CLEAR + lower.height + 0.18
+    channel_bottom = lower.extent()[1] + CHANNEL_CLEAR
+    shared = {net: channel_bottom + TRACK / 2 + i * TRACK_PITCH for i, net in enumerate(SHARED_TRACKS)}
+    channel_top = channel_bottom + (len(SHARED_TRACKS) - 1) * TRACK_PITCH + TRACK
+    bars.append((channel_bottom + channel_top) / 2 - TAP / 2)
+    upper.y = channel_top + CHANNEL_CLEAR - GATE_METAL2[0]
+    channel_bottom = upper.extent()[1] + CHANNEL_CLEAR
+    middle_order = []
+    for key in [(net, "gm") for net in DRAIN_TRACKS] + [(net, "quad") for net in DRAIN_TRACKS + PHASE_TRACKS]:
+        middle_order += [("vss", len(middle_order)), key]
+    middle_order.append(("vss", len(middle_order)))
+    middle = {key: channel_bottom + TRACK / 2 + i * TRACK_PITCH for i, key in enumerate(middle_order)}
+    channel_top = channel_bottom + (len(middle_order) - 1) * TRACK_PITCH + TRACK
+    bars.append((channel_bottom + channel_top) / 2 - TAP / 2)
+    quad_lower.y = channel_top + CHANNEL_CLEAR - GATE_METAL2[0]
+    bars.append(quad_lower.extent()[1] + TAP_CLEAR)
+    quad_upper.y = bars[-1] + TAP + TAP_CLEAR - GATE_METAL2[0]
+    channel_bottom = quad_upper.extent()[1] + CHANNEL_CLEAR
+    out_order = []
+    for key in [(net, "quad") for net in OUT_TRACKS] + [(net, "load") for net in OUT_TRACKS]:
+        out_order += [("vss", len(middle_order) + len(out_order)), key]
+    out_order.append(("vss", len(middle_order) + len(out_order)))
+    outs = {key: channel_bottom + TRACK / 2 + i * TRACK_PITCH for i, key in enumerate(out_order)}
+    channel_top = channel_bottom + (len(out_order) - 1) * TRACK_PITCH + TRACK
+    bars.append((channel_bottom + channel_top) / 2 - TAP / 2)
+    load_y = snap(channel_top + TAP_CLEAR + 0.6)
+    y = load_y + load_width + TAP_CLEAR
+    bars.append(y)
+    vdd_y = y + TAP + CHANNEL_CLEAR + TRACK / 2
+
+    # horizontal plan
+    span = max(row.length() for row in rows)
+    span = snap(max(span, 2 * (LOAD[1] + 2 * LOAD_REACH) + LOAD_GAP))
+    ring_x0 = 0.0
+    inner_x0, inner_x1 = ring_x0 + TAP + TAP_CLEAR, ring_x0 + TAP + TAP_CLEAR + span
+    ring_x1 = inner_x1 + TAP_CLEAR
+    places = {}
+    for row in rows:
+        row.y = snap(row.y)
+        places[id(row)] = row.draw((inner_x0 + inner_x1 - row.length()) / 2)
+
+    # guard ring ladder
+    bars = [snap(bar) for bar in bars]
+    ring_y1 = bars[-1] + TAP
+    for bar in bars:
+        tap(ring_x0, bar, ring_x1 + TAP, bar + TAP)
+    for below, above in zip(bars, bars[1:]):
+        for x in (ring_x0, ring_x1):
+            tap(x, below + TAP, x + TAP, above, contacts=(below + TAP + 0.3, above - 0.3))
+    for row in rows:
+        for left, right, span_y in row.ties:
+            low, high = sorted((row.ty(span_y[0]), row.ty(span_y[1])))
+            if left < (inner_x0 + inner_x1) / 2:
+                rect(METAL[1], ring_x0, low, right, high)
+            else:
+                rect(METAL[1], left, low, ring_x1 + TAP, high)
+    label(1, "vss", ring_x0 + TAP / 2, ring_y1 / 2, size=TAP)
+
+    # transconductor stubs, lower row offset from the upper so no two meet
+    for row, fractions in ((upper, (0.12, 0.37, 0.62)), (lower, (0.25, 0.50, 0.87))):
+        for place in places[id(row)]:
+            width = place["x1"] - place["x0"]
+            gate_x, source_x, drain_x = (snap(place["x0"] + f * width) for f in fractions)
+            for terminal, x in (("gate", gate_x), ("source", source_x)):
+                net, span_y = place[terminal]
+                stub(x, span_y, track_span(shared[net]))
+            net, span_y = place["drain"]
+            stub(drain_x, span_y, track_span(middle[(net, "gm")]))
+
+    # quad stubs, each row's own places so no two meet
+    for row, fractions in ((quad_lower, (0.10, 0.25, 0.40)), (quad_upper, (0.55, 0.70, 0.85))):
+        for place in places[id(row)]:
+            width = place["x1"] - place["x0"]
+            gate_x, source_x, drain_x = (snap(place["x0"] + f * width) for f in fractions)
+            net, span_y = place["gate"]
+            stub(gate_x, span_y, track_span(middle[(net, "quad")]))
+            net, span_y = place["source"]
+            stub(source_x, span_y, track_span(middle[(net, "quad")]))
+            net, span_y = place["drain"]
+            stub(drain_x, span_y, track_span(outs[(net, "quad")]))
+
+    # degeneration resistors below the gaps of the lower row, in series segments
+    lower_places = places[id(lower)]
+    width = DEGEN[0]
+    for net, gap in zip(DEGEN_NETS, DEGEN_GAPS):
+        x = snap(lower_places[gap - 1]["x1"] + UNIT_GAP / 2)
+        first = snap(x - width / 2)
+        segments = [first + index * (width + SEGMENT_GAP) for index in range(DEGEN[2])]
+        for index, x_left in enumerate(segments):
+            top.add(gdstk.Reference(degen, (x_left, degen_y)))
+            if index % 2 == 0 and index > 0:
+                rect(METAL[1], segments[index - 1] + 0.02, degen_y + degen_length + 0.07,
+                     x_left + width - 0.02, degen_y + degen_length + 0.73)
+            if index % 2 == 1:
+                rect(METAL[1], segments[index - 1] + 0.02, degen_y - 0.73, x_left + width - 0.02, degen_y - 0.07)
+        last = segments[-1]
+        rect(METAL[1], last + 0.02, bars[0], last + width - 0.02, degen_y - 0.07)
+        rect(METAL[1], first + 0.02, degen_y + degen_length + 0.07, first + width - 0.02, degen_pad + 0.4)
+        stack(1, 2, x, degen_pad)
+        stub(x, (degen_pad - 0.4, degen_pad + 0.4), track_span(shared[net]))
+
+    # loads, mirrored about the centre with their out ends inward
+    centre = (inner_x0 + inner_x1) / 2
+    for side, net in zip((-1, 1), OUT_TRACKS):
+        inner = snap(centre + side * LOAD_GAP / 2)
+        outer = snap(inner + side * LOAD[1])
+        left, right = min(inner, outer), max(inner, outer)
+        top.add(gdstk.Reference(load, (right, load_y), rotation=math.pi / 2))
+        for end, target in ((inner, outs[(net, "load")]), (outer, vdd_y)):
+            direction = -side if end == inner else side
+            x = snap(end + direction * (0.07 + LOAD_REACH - 0.4))
+            rect(METAL[1], end + direction * 0.07, load_y + 0.02, x + direction * 0.4, load_y + load_width - 0.02)
+            pad_y = load_y + load_width / 2
+            stack(1, 2, x, pad_y)
+            stub(x, (pad_y - 0.4, pad_y + 0.4), track_span(target))
+
+    # tracks, with jumpers at both ends joining the two groups of a net
+    # The LO and output tracks stop just past the quad rows to keep their capacitance down.
+    track_x0 = ring_x0 - EDGE - 4 * JUMPER_PITCH
+    track_x1 = ring_x1 + TAP + EDGE + 4 * JUMPER_PITCH
+    quad_x0 = (inner_x0 + inner_x1 - quad_lower.length()) / 2
+    quad_x1 = quad_x0 + quad_lower.length()
+    out_x0 = quad_x0 - EDGE - len(OUT_TRACKS) * JUMPER_PITCH
+    out_x1 = quad_x1 + EDGE + len(OUT_TRACKS) * JUMPER_PITCH
+    short = set(PHASE_TRACKS + OUT_TRACKS)
+    everything = [(net, y, track_x0, track_x1) for net, y in shared.items()] \
+        + [(key[0], y, out_x0, out_x1) if key[0] in short else (key[0], y, track_x0, track_x1)
+           for key, y in list(middle.items()) + list(outs.items())] + [("vdd", vdd_y, track_x0, track_x1)]
+    for net, y, x0, x1 in everything:
+        rect(METAL[4], x0, y - TRACK / 2, x1, y + TRACK / 2)
+        if net == "vss":
+            for x in (ring_x0, ring_x1):
+                stack(1, 4, x + TAP / 2, y)
+    jumpers = [(middle, DRAIN_TRACKS, ring_x0 - EDGE, ring_x1 + TAP + EDGE),
+               (outs, OUT_TRACKS, quad_x0 - EDGE, quad_x1 + EDGE)]
+    for group, order, left, right in jumpers:
+        for index, net in enumerate(order):
+            far = [key for key in group if key[0] == net]
+            low, high = group[far[0]], group[far[-1]]
+            for x in (left - index * JUMPER_PITCH, right + index * JUMPER_PITCH):
+                rect(METAL[3], x - STUB / 2, low - TRACK / 2, x + STUB / 2, high + TRACK / 2)
+                vias(3, x - STUB / 2, low - TRACK / 2, x + STUB / 2, low + TRACK / 2)
+                vias(3, x - STUB / 2, high - TRACK / 2, x + STUB / 2, high + TRACK / 2)
+
+    # port labels at the left ends of the tracks
+    labelled = {"vss"}
+    for net, y, x0, _ in everything:
+        if net in PORTS and net not in labelled:
+            label(4, net, x0 + 0.5, y)
+            labelled.add(net)
+
+    library = gdstk.Library("mixer_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+def track_span(y):
+    return (y - TRACK / 2, y + TRACK / 2)
+
+
+def tap(x0, y0, x1, y1, contacts=None):
+    rect(ACTIV, x0, y0, x1, y1)
+    rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    rect(METAL[1], x0, y0, x1, y1)
+    low, high = contacts or (y0, y1)
+    cut_array(CONT, x0, low, x1, high, CONT_SIZE, CONT_SPACE, 0.1)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mixer_core.gds")

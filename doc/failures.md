@@ -220,7 +220,8 @@ left the worst case at 8.2 and 7.8 ps. With the kit's 2 nm length mismatch set
 to zero, the rms fell to 2.7 ps, so the length mismatch of the minimum-length
 devices, which does not scale with width, gives about half of the error. The
 mux design of 5.6 has six stages after each shared clock edge instead of
-eleven.
+eleven, and the imbalance bench (schematic, eight samples at tt, run of
+2026-12-22 on commit 1c984bc) gives 39.5 to 58.4 dB.
 
 ### 5.6 Mux LO generator
 
@@ -269,12 +270,24 @@ A mux of two clocked inverters gave 0.2 ps of skew at tt, but its widths were
 4 to 11 ps off at ss_m40C_1v08 and sf_85C_1v08, so the transmission-gate mux
 was kept.
 
+### 5.13 Setup slack of -1.2 ps at ss_m40C_1v08
+
+With a 5 % clock duty error at ss_m40C_1v08, the first latch of the ring,
+which takes the start NAND's output, brings its enable within 10 % of the rail
+1.2 ps after the select edge that takes it (lo bench, schematic). The other
+corners keep 23 to 61 ps. Three sizings were run: an OR from the latches'
+dynamic nodes, which slowed two latches by about 10 degrees, a 1 um NAND,
+95 ps late at that corner, and a NAND wider than the present 6 um and 8 um,
+which gave -4.7 ps. Not fixed. A start gate merged into the first latch's
+clocked stage would take one gate delay out of that path.
+
 ## 6 Whole circuit
 
 ### 6.1 Conversion gain of 5.2 dB at sf_85C_1v08
 
 The tone bench in the CI run of commit d8bd7e2 (schematic) gave an SSB gain of 8.66 dB at tt but 5.21 dB at
 sf_85C_1v08 and 6.72 dB at ff_85C_1v32, against 6 dB. Both hot corners lose
-gain, and the slow low-supply one most. The split of the loss between the
-transconductor, the loads and the output driver has not been measured yet.
-Not fixed.
+gain, and the slow low-supply one most. Fixed by the core current set across
+rsil and the driver biased from a reference device of its own length and
+density (3.2, 3.4). The core bench gives the core's and the driver's gain apart
+at every corner.
