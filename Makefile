@@ -40,7 +40,7 @@ gds: deps
 
 # Magic's extraction with each device's fingers merged, for the benches
 extracted: gds
-	$(SIGNOFF) extract signoff/mixer_core.toml mixer_core
+	$(SIGNOFF) extract -D merged= signoff/mixer_core.toml mixer_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice circuits/mixer_core.sp \
 	    build/extracted/mixer_core_merged.spice
 
