@@ -10,6 +10,11 @@
 .param gain_tt = 2.97   $ 9.44 dB, core and driver benches at tt on the schematic
 Vamp amp 0 dc {0.4472*pow(10, -6/20)/gain_tt}
 
+* operating point guess
+* One mismatch sample of eight found no operating point with the drawn core
+* (CI run of commit 31af311). Starting vcm at its tt level solves all eight.
+.nodeset v(vcm)=0.42
+
 * solver settings, as in the tone bench
 .param reference = 0
 .csparam run_reltol = {ternary_fcn(reference, 1e-4, 1e-3)}
