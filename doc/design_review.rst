@@ -106,8 +106,8 @@ severity, the fix, and the test or run that covers it.
      - 1.5 mV a path in the worst sample. The imbalance bench is one step
        near -6 dBm, and the whole CI run is held to 160 CPU-minutes.
      - loft row, and the CPU time of each CI run. The CI run of commit
-       d8bd7e2 took 406 CPU-minutes, so the budget is missed (tone_cpu in
-       signoff/pending).
+       d8bd7e2 took 406 CPU-minutes, and that of commit a2c8b8b 124 against
+       the 200 that F9 sets.
    * - Q1
      - With I and Q paths wired alike, the output is I cos + Q sin, so a
        baseband with I = cos and Q = +sin (a positive-frequency tone) comes

@@ -3,10 +3,10 @@
 This IP translates baseband I and Q to 782 MHz on IHP SG13G2 (sg13_lv devices,
 1.2 V) and drives the 100 Ω differential input of an off-chip power amplifier
 through a centre-tapped balun. Its LO is a 33 % duty-cycle four-phase LO made on
-chip by a divide-by-three of TSPC flip-flops. The three-level drive of each
-double-balanced quad then has no third harmonic, so CIM3 is met without a 3LO
-filter. The output is I·cos(ωt) − Q·sin(ωt), so a baseband with I = cos(bt)
-and Q = +sin(bt) comes out on the upper sideband.
+chip from the 3xLO clocks. The three-level drive of each double-balanced quad
+then has no third harmonic, so CIM3 is met without a 3LO filter. The output is
+I·cos(ωt) − Q·sin(ωt), so a baseband with I = cos(bt) and Q = +sin(bt) comes
+out on the upper sideband.
 
 ```
 bbi_p/n ─▶ gm I ─▶ quad I + dump I ─┐
@@ -16,45 +16,84 @@ ck3i_p/n, ck3q_p/n ─▶ lo_gen ─▶ lo_ip lo_in gap_i, lo_qp lo_qn gap_q
 bias ─▶ driver tails and gate bias, vcm (baseband common mode)
 ```
 
+Every LO line is a transmission-gate mux selected by its path's 3xLO clocks,
+followed by three inverters. Each handover has one rising and one falling line
+set off by the same clock edge through identical stages, so every width is the
+spacing of two clock edges over P/N skew, supply and temperature. The mux
+inputs come from a self-starting ring of six latches and only have to hold
+still around the select edges. A loop in the bias block holds the drop across
+a replica's rsil degeneration at vdd/9, so the core current is a voltage over
+rsil and the load drop is vdd/6 by the rsil ratio. The driver is biased from a
+reference device of its own length and current density. The mixer core is
+drawn common-centroid by layout/mixer_core.py and simulated from its
+extraction.
+
 ## 1 Results
 
-All figures are from the schematic, from the sign-off run of CI (`make check`)
-on a clean clone of commit 5336135. That run took 69 minutes on 8 cores and
-406 CPU-minutes.
+All figures are from the sign-off run of CI (`.ci/run`, which runs `make
+check`) on a clean clone of commit a2c8b8b. The mixer core is the extracted
+layout with its fingers merged, and the LO generator, driver and bias are
+schematics. That run took 23 minutes on 8 cores and 124 CPU-minutes (user time
+of the children from `times`), against a budget of 200.
 
 The whole upconverter gives the following figures in the tone bench.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| SSB gain at 100 mVpp (dB) | 8.66 | 7.37 | 5.21 | 6.72 | 9.84 | at least 6 |
-| Wanted over image at 100 mVpp (dB) | 60.4 | 48.9 | 61.0 | 60.8 | 64.0 | at least 20 |
-| CIM3 at -6 dBm (dBc) | -64.9 | -55.5 | -58.4 | -68.2 | -63.2 | at most -50 |
-| 3fLO - fBB at -6 dBm (dBc) | -43.9 | -28.1 | -43.4 | -35.3 | -46.0 | at most -45 (stretch) |
-| Output 1 dB compression (dBm) | +2.59 | +2.07 | above +0.63 | +2.04 | +3.21 | at least -3 |
-| Supply power (mW) | 26.9 | | | | | at most 40 |
+| SSB gain at 100 mVpp (dB) | 9.02 | 8.29 | 6.37 | 9.60 | 11.68 | at least 6 |
+| Wanted over image at 100 mVpp (dB) | 54.6 | 44.6 | 53.8 | 55.8 | 52.9 | at least 20 |
+| CIM3 at -6 dBm (dBc) | -73.9 | -70.0 | -67.6 | -74.7 | -65.8 | at most -50 |
+| 3fLO - fBB at -6 dBm (dBc) | -41.0 | -40.8 | -36.7 | -41.7 | -48.0 | at most -45 (stretch) |
+| Output 1 dB compression (dBm) | +1.82 | +2.36 | +1.18 | +1.20 | +2.02 | at least -3 |
+| Transconductor VDS - VDSAT (V) | 0.132 | 0.061 | 0.089 | 0.171 | 0.228 | at least 0 |
+| Largest VDS or VGS (V) | 1.20 | 1.22 | 1.08 | 1.32 | 1.34 | at most 1.65 |
+| Supply power (mW) | 38.8 | | | | | at most 40 |
 
-Where no step reached 1 dB of compression, the table gives the top step's
-output as a bound. The eight mismatch samples of the imbalance bench at tt
-give an image rejection of 32.5 to 52.5 dB (limit at least 35 dB) and an LO
-feedthrough of -51.1 to -37.0 dBc (limit at most -30 dBc).
+The solver settings of the tone and imbalance benches, and their comparison
+with a reltol 1e-4, 2 ps run, are in doc/solver_settings.md. CIM3 below
+-65 dBc is read with a 3.5 dB tolerance there. The eight mismatch samples of
+the imbalance bench at tt give an image rejection of 40.7 to 55.2 dB (limit at
+least 35 dB) and an LO feedthrough of -47.4 to -34.3 dBc (limit at most
+-30 dBc).
 
-The LO generator bench gives the following figures.
+The LO generator bench, with the drawn core as its load, gives the following
+figures. Start and slack include runs with a 5 % clock duty error.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| Width error (ps) | 1.11 | 32.5 | 6.45 | 1.04 | 2.21 | at most 3 |
-| I/Q skew (ps) | 0.76 | 1.34 | 0.93 | 0.76 | 0.78 | at most 1 at tt, 5 elsewhere |
-| Crossing below vdd (V) | 0.010 | 0.016 | 0.006 | 0.022 | 0.015 | at most 0.15 |
-| Setup slack (ps) | 122.6 | 21.1 | 83.9 | 172.3 | 178.5 | at least 0 |
-| Hold slack (ps) | 129.8 | 150.4 | 136.0 | 117.8 | 111.8 | at least 0 |
-| Start from the worst state (cycles) | 2 | 6 | 2 | 2 | 2 | at most 4 |
+| Width error (ps) | 0.41 | 2.35 | 0.82 | 0.10 | 0.11 | at most 3 |
+| I/Q skew (ps) | 0.74 | 2.02 | 1.09 | 0.43 | 0.35 | at most 1 at tt, 5 elsewhere |
+| Crossing below vdd (V) | 0.069 | 0.049 | 0.057 | 0.098 | 0.082 | at most 0.15 |
+| Setup slack (ps) | 36.5 | -1.1 | 23.3 | 55.9 | 60.6 | at least 0 |
+| Hold slack (ps) | 7.5 | 12.3 | 11.4 | 5.3 | 5.1 | at least 0 |
+| Start from the worst state (cycles) | 1 | 1 | 1 | 1 | 1 | at most 4 |
+| LO generator power (mW) | 15.0 | 11.6 | 12.1 | 19.4 | 18.8 | |
 
-The reference current settles within 0.22 to 0.40 us of the slower supply
-ramp at every corner (limit 2 us). In the core bench, with an ideal LO, the
-quad switches keep 0.021 V of VDS - VDSAT at tt but lose 0.092 V at
-sf_85C_1v08, and a dump half gives 3.24 kOhm at tt against 25 kOhm.
+The core bench drives the extracted core with ideal LO lines at the -6 dBm
+output level of its own chain, into the real driver and balun, in three
+common-mode cases (vcm and 25 mV either side). It gives the following
+figures, the margins being the worst over the three cases.
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| Core gain (dB) | -7.40 | -6.83 | -8.45 | -7.82 | -6.41 | |
+| Driver gain (dB) | 16.31 | 15.07 | 14.95 | 17.37 | 17.96 | |
+| Core CIM3 at -6 dBm (dBc) | -68.6 | -65.3 | -63.2 | -72.3 | -75.2 | at most -50 |
+| Core 3fLO - fBB (dBc) | -41.6 | -42.4 | -40.7 | -40.3 | -42.5 | |
+| Switch VDS - VDSAT (V) | 0.109 | 0.194 | 0.078 | 0.030 | 0.118 | at least 0 |
+| Dump half VDS - VDSAT (V) | 0.102 | 0.186 | 0.071 | 0.023 | 0.112 | at least 0 |
+| Transconductor VDS - VDSAT (V) | 0.177 | 0.090 | 0.070 | 0.245 | 0.302 | at least 0 |
+
+A dump half gives 12.4 kOhm at tt against 25 kOhm, which sets 3fLO - fBB near
+-41 dBc. The reference current settles within 0.15 to 0.61 us of the slower
+supply ramp (limit 2 us), and the vcm loop has 22.2 to 24.1 dB of loop gain
+and 91 to 93 degrees of phase margin over the corners. The drawn core is
+72,413 um2 (543.8 um by 133.2 um), clean in the kit's KLayout DRC and matched in
+LVS. The block benches at the crossings of the ranges are in doc/crossings.md.
 signoff/pending lists every row still missed, with its reason, and
 doc/failures.md the causes found so far.
+
+![Mixer core layout](doc/mixer_core_layout.png)
 
 ## 2 Use
 
@@ -67,12 +106,23 @@ configuration in signoff/, runs with
 
     make check
 
-Sign-off needs the `signoff` command, with ngspice and the IHP SG13G2 kit under
-`PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
-CI prints. `make sizes` reruns the sizing scripts, which derive the device
-sizes from gm/ID and delay tables of the kit's models. `.ci/run` installs what
-the test needs and runs `make check` from a clean state.
+Both install the Python packages of requirements.txt first. Sign-off needs the
+`signoff` command, with ngspice, Magic, netgen, KLayout, `PYTHON_EXE` (a Python
+with the klayout module) and the IHP SG13G2 kit under `PDK_ROOT`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending, which CI prints. `.ci/run`
+installs what the test needs and runs `make check` from a clean state.
+
+The other targets are as follows.
+
+| Target | Does |
+|---|---|
+| make sizes | Reruns the sizing scripts, which derive the device sizes from gm/ID and delay tables of the kit's models |
+| make gds | Draws the mixer core into build/gds/mixer_core.gds |
+| make extracted | Extracts the drawn core and merges its fingers into build/extracted/mixer_core_merged.spice |
+| make tone-reference | Runs the tone bench at tt with reltol 1e-4 and a 2 ps step |
+| make crossings | Runs the lo, core, driver and startup benches at the crossings of benches/crossings.toml |
+| make lo, core, driver, startup, imbalance | Runs one bench at tt |
 
 ## 3 Files
 
@@ -81,8 +131,9 @@ The project is laid out as the following table shows.
 | Folder | Contents |
 |---|---|
 | circuits/ | One subcircuit a block, hand-written SPICE, and the top level upconverter.sp |
-| benches/ | ngspice decks of the tone, imbalance, startup, lo, core and driver benches |
-| upmixer/ | Sizing scripts, FFT and sideband code, post-processing of the benches |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the product code, and the planted faults |
-| doc/ | Design review record and design failures |
+| benches/ | ngspice decks of the tone, imbalance, startup, lo, core and driver benches, and the crossing corners |
+| layout/ | The mixer core's gdstk layout script, its PCell runner, the finger merge and the layout picture |
+| upmixer/ | Sizing scripts, FFT and sideband code, loop-gain bench, post-processing of the benches |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the product code, their cases, and the planted faults |
+| doc/ | Design review record, design failures, solver settings and crossings |

@@ -131,7 +131,11 @@ against a budget of 18, and 67 to 77 CPU-minutes a corner in a CI run with
 eight runs at once. A run with a 5 ps maximum step was no faster, because the
 step is set by the LO edges and not by the limit. The model evaluation of the
 234 transistors, 193 of them in the LO generator, took 89 % of the time in a
-20 ns test run. Not fixed.
+20 ns test run. Fixed by reltol 1e-3 with a 5 ps step, checked against a
+reltol 1e-4, 2 ps run (doc/solver_settings.md), one redundant step removed,
+and an LO generator of 130 transistors instead of 193. The tone bench took
+10.6 CPU-minutes at tt with the drawn core (one signoff sim run on the files
+of commit a2c8b8b), and the whole CI run of that commit 124 CPU-minutes.
 
 ### 4.3 Tone run stopped by the run time-out
 
@@ -163,6 +167,13 @@ floating sources on vcm, moved vcm by about 0.1 V, and the loop took over
 60 ns to recover, so the bench read a switch margin of 0.009 V and CIM3 of
 -40 dBc. The core bench now starts at 15 LO degrees, with lo_ip and lo_qn
 high.
+
+### 4.7 Operating point lost in mismatch samples
+
+With a 1 Tohm shunt on every node, three of eight mismatch samples at tt
+found no operating point in the imbalance bench, with NaN on the LO
+generator's nodes. A 1 Gohm shunt solves all eight and moves a latch node by
+about 0.02 mV in a 60-degree hold.
 
 ## 5 LO generator
 
@@ -291,3 +302,48 @@ gain, and the slow low-supply one most. Fixed by the core current set across
 rsil and the driver biased from a reference device of its own length and
 density (3.2, 3.4). The core bench gives the core's and the driver's gain apart
 at every corner.
+
+## 7 Layout and extraction
+
+### 7.1 Segmented rsil drawn as overlapping segments
+
+The kit's rsil PCell with more than one segment draws segments that overlap,
+each the full length. Each degeneration is drawn as five PCells in series,
+joined on Metal1, which LVS merges back into one resistor.
+
+### 7.2 Loads open in LVS
+
+The first mirrored load was drawn with its pads facing the wrong way, which
+left both loads open in LVS. The mirror was corrected.
+
+### 7.3 Coupling between the core's tracks
+
+In the first layout lo_ip coupled 18.5 fF into di_n through adjacent tracks,
+gap_i and gap_q differed by 12 %, out_p and out_n shared 63 fF, and di_p
+carried 9 % more than the other drains (extraction, Magic). Every LO, drain and
+output track now has a vss shield on each side and stops just past the quad
+rows, which leaves 4.5 fF between the outputs and the drains within 0.3 % of
+each other.
+
+### 7.4 Quad out of centroid
+
+The first quad placed every device on out_p to the left and every device on
+out_n to the right, with centroids 95 um apart. The devices were placed again
+so that each source and drain net has its centroid at the array centre. The
+gate nets are not centred, because each switch is one unit.
+
+### 7.5 Extracted core too slow to simulate
+
+Magic writes each finger as a device, 1,296 of them, and one transient of the
+core bench on that netlist took about 33 CPU-minutes at tt. layout/merge_fingers.py
+merges the fingers of each device back into one instance under the
+schematic's name, with summed width and junction areas and every capacitor
+kept, and the benches simulate that netlist. The core bench then takes about
+6.5 CPU-minutes a corner.
+
+### 7.6 Imbalance operating point with the drawn core
+
+With the drawn core, one of the eight mismatch samples at tt found no
+operating point (CI run of commit 31af311), although the schematic core had
+solved in all eight. The imbalance bench now starts vcm at its tt level by a
+nodeset.
