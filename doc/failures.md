@@ -1,6 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix.
+Figures without a named CI run come from single bench runs (signoff sim) made
+while the block was designed, on the schematic unless the entry says
+extracted, between commits 43071da and a2c8b8b.
 
 ## 1 Bias
 
