@@ -26,7 +26,9 @@ xdrv  mix_p mix_n rf_p rf_n vgate nbias vdd 0 out_driver
 * run's operating point off it, and the startup bench shows the start-up.
 .nodeset v(xbias.ngate)=0.6 v(xbias.pgate)=0.6
 
-* estimated wire loads, as in upconverter.sp
+* estimated wire loads
+* The LO lines keep the first estimate of 30 fF, above the 10 fF to the drawn
+* core's edge that upconverter.sp now gives them.
 Cw_mix_p  mix_p  0 12f
 Cw_mix_n  mix_n  0 12f
 Cw_rf_p   rf_p   0 20f
@@ -45,18 +47,7 @@ Cw_gap_q  gap_q  0 30f
 * Balun and amplifier input
 * ----------------------------------------------------------------------------
 
-* 400 nH centre-tapped primary, 100 nH secondary, Q 20 at 782 MHz
-Lp1 rf_p tap 101n
-Lp2 tap  rf_n 101n
-Ls  out_p out_n 100n
-K12 Lp1 Lp2 0.98
-K1s Lp1 Ls  0.95
-K2s Lp2 Ls  0.95
-Rqp rf_p  rf_n  39.3k
-Rqs out_p out_n 9.83k
-Vtap tap vdd 0
-Rl_p out_p 0 50
-Rl_n out_n 0 50
+.include "balun.inc"
 
 * ----------------------------------------------------------------------------
 * Baseband

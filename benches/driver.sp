@@ -36,22 +36,10 @@ Rmix_n sig_n in_n 200
 Cw_mix_p in_p 0 12f
 Cw_mix_n in_n 0 12f
 
-* balun, 400 nH centre-tapped primary, 100 nH secondary, Q 20 at 782 MHz
-Lp1 rf_p tap 101n
-Lp2 tap  rf_n 101n
-Ls  out_p out_n 100n
-K12 Lp1 Lp2 0.98
-K1s Lp1 Ls  0.95
-K2s Lp2 Ls  0.95
-Rqp rf_p  rf_n  39.3k
-Rqs out_p out_n 9.83k
-Vtap tap vdd 0
+* balun and amplifier input
+.include "balun.inc"
 Cw_rf_p rf_p 0 20f
 Cw_rf_n rf_n 0 20f
-
-* amplifier input
-Rl_p out_p 0 50
-Rl_n out_n 0 50
 
 .control
 op

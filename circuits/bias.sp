@@ -27,9 +27,7 @@ XC2  ngate vss   cap_cmim w=37u l=37u                      $ 2 pF
 
 * A weak pull-up holds kick high while the core is off, so XM7 pulls pgate
 * down into ngate. XM6 turns XM7 off once ngate is up. XM6 is long and narrow,
-* so that it outsinks the pull-up only near the running ngate. A stronger XM6
-* turned the kick off halfway at ss_m40C_1v08, and the core then took 2.6 us
-* to start (startup bench, schematic).
+* so that it outsinks the pull-up only near the running ngate.
 XM5  kick  vss   vdd   vdd sg13_lv_pmos w=0.5u l=10u ng=1  $ about 2 uA pull-up
 XM6  kick  ngate vss   vss sg13_lv_nmos w=1u   l=4u ng=1   $ outsinks the pull-up only near the running ngate
 XM7  pgate kick  ngate vss sg13_lv_nmos w=8u   l=0.5u ng=2 $ off once kick falls
