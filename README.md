@@ -31,10 +31,12 @@ extraction.
 ## 1 Results
 
 All figures are from the sign-off run of CI (`.ci/run`, which runs `make
-check`) on a clean clone of commit a2c8b8b. The mixer core is the extracted
+check`) on a clean clone of commit 1a496fc. The mixer core is the extracted
 layout with its fingers merged, and the LO generator, driver and bias are
-schematics. That run took 23 minutes on 8 cores and 124 CPU-minutes (user time
-of the children from `times`), against a budget of 200.
+schematics. That run took 24 minutes on 8 cores and 129 CPU-minutes (user time
+of the children from `times`, 130 with system time), against a budget of 200.
+The CI run of commit a2c8b8b, before a change of bench layout only, gave every
+figure the same.
 
 The whole upconverter gives the following figures in the tone bench.
 
