@@ -8,7 +8,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CROSSINGS := fs_m40C_1v08,fs_85C_1v08,ff_85C_1v08,ss_m40C_1v08_bcs,ff_85C_1v32_wcs
 
-.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings gds extracted test signoff check clean
+.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 datasheet gds extracted test signoff check clean
 
 # Python packages that the product code and its tests import
 deps:
@@ -33,10 +33,23 @@ tone-reference: deps
 crossings: deps
 	$(SIGNOFF) sim benches/crossings.toml lo core driver startup --corner $(CROSSINGS) --out build/crossings
 
+# 33 % against 50 % LO on the extracted core, outside CI
+# The bench needs make extracted to have been run once.
+duty50: deps
+	@test -f build/extracted/mixer_core_merged.spice || { echo "duty50: no extracted core, run make extracted first" >&2; exit 1; }
+	$(SIGNOFF) sim benches/duty50.toml duty50 --corner tt,ff_m40C_1v32 --at duty=33,50 -j 2 --out build/duty50
+	$(PYTHON) -m upmixer.duty50_post --summary build/duty50 tt,ff_m40C_1v32 build/duty50/summary.md
+
+# datasheet plots from the last sign-off run of the upconverter
+datasheet: deps
+	$(PYTHON) -m upmixer.datasheet_plots build/signoff/upconverter doc/plots
+
 # drawn mixer core, never committed
+# The kit's PCell code writes and deletes fixed names under the temporary
+# folder, so each build keeps its own to avoid two builds racing.
 gds: deps
-	@mkdir -p build/gds
-	$(PYTHON) layout/mixer_core.py build/gds/mixer_core.gds
+	@mkdir -p build/gds/tmp
+	TMPDIR=build/gds/tmp $(PYTHON) layout/mixer_core.py build/gds/mixer_core.gds
 
 # Magic's extraction with each device's fingers merged, for the benches
 extracted: gds

@@ -19,6 +19,15 @@ Vdd vdd 0 {vdd}
 
 xdut bbi_p bbi_n bbq_p bbq_n vcm ck3i_p ck3i_n ck3q_p ck3q_n rf_p rf_n vdd 0 upconverter
 
+* start state of the ring
+* Slot 0 starts asserted, which holds lo_ip and lo_qp high at the operating
+* point, so both transconductors conduct from the start. From the default
+* operating point path I had no line high and its gm drain discharged, and
+* switching then kicked vcm up by 0.1 V, which took about 200 ns to settle.
+.ic v(xdut.xlo.r0)={vdd} v(xdut.xlo.en0_b)=0
+.ic v(xdut.xlo.r1)=0     v(xdut.xlo.en120_b)={vdd}
+.ic v(xdut.xlo.r2)=0     v(xdut.xlo.en240_b)={vdd}
+
 * 3xLO clocks through 100 ohm, ck3q a quarter period late
 * Each negative clock is its positive one inverted, with the same timing.
 * Edges computed as t3/2 offsets land a rounding error away from the other

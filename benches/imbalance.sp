@@ -21,12 +21,15 @@ Vamp amp 0 dc {0.4472*pow(10, -6/20)/gain_tt}
 .csparam run_step   = {ternary_fcn(reference, 2p, 5p)}
 
 * run
-* 30 ns to settle, then one baseband period. The transient runs from the
-* control block alone, because batch mode repeats every analysis at exit unless the block quits.
+* 30 ns to settle, then whole baseband periods, of which the last is read. The
+* transient runs from the control block alone, because batch mode repeats
+* every analysis at exit unless the block quits.
+.param periods = 1
+.csparam stop = {30n + periods*tbb - 20p}
 .control
 save v(amp) v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 option reltol=$&run_reltol
-tran 5p 139.98n 0 $&run_step
+tran 5p $&stop 0 $&run_step
 let output = v(out_p) - v(out_n)
 let input_i = v(bbi_p) - v(bbi_n)
 let input_q = v(bbq_p) - v(bbq_n)

@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# duty50_post.py  figures and table of the 33 % against 50 % LO
+# ----------------------------------------------------------------------------
+"""Prints the duty50 bench's figures from its record, or tabulates a whole run.
+
+Usage: python3 -m upmixer.duty50_post [record]
+       python3 -m upmixer.duty50_post --summary RUN_FOLDER CORNERS TABLE
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from upmixer import plan, spectrum, tone_post
+
+RECORD = "duty50.dat"
+STEPS = 2
+DUTIES = (33, 50)
+FIGURES = ("cim3_dbc", "lo3_dbc", "gain_db", "out_low_dbm", "out_high_dbm")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class SummaryError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------------
+
+def figures(steps):
+    """Figures of the two steps; a line that the steps do not bracket raises."""
+    low, high = steps
+    values = {}
+    for name, line in (("cim3_dbc", "cim3"), ("lo3_dbc", "lo3")):
+        value = spectrum.at_level(steps, line)
+        if value is None:
+            raise spectrum.RecordError(
+                f"{name}: the steps give {spectrum.dbm(low['wanted']):.2f} and "
+                f"{spectrum.dbm(high['wanted']):.2f} dBm, which do not bracket {plan.LEVEL_DBM} dBm")
+        values[name] = value
+    values["gain_db"] = spectrum.gain_db(low)
+    values["out_low_dbm"] = spectrum.dbm(low["wanted"])
+    values["out_high_dbm"] = spectrum.dbm(high["wanted"])
+    return values
+
+
+def run_figures(path):
+    try:
+        steps = tone_post.measure(path, STEPS)
+        values = figures(steps)
+    except spectrum.RecordError as error:
+        print(f"duty50: {error}", file=sys.stderr)
+        return 1
+    for index, step in enumerate(steps):
+        print(f"* step {index}: input {step['input'] * 1e3:7.2f} mV, output "
+              f"{spectrum.dbm(step['wanted']):7.2f} dBm, gain {spectrum.gain_db(step):6.2f} dB")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"duty50: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------------
+
+def read_log(path):
+    """The figures printed in one post log; every expected figure must be there once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SummaryError(f"no post log {path}: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match[1] in FIGURES:
+            if match[1] in found:
+                raise SummaryError(f"{path}: {match[1]} is printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SummaryError(f"{path}: {match[1]} is not a number: {match[2]!r}") from None
+    missing = [name for name in FIGURES if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise SummaryError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def run_folder(root, corner, duty):
+    """The one run folder of a corner and LO mode under the bench's spec folder."""
+    bench = Path(root) / "spec" / "duty50"
+    if not bench.is_dir():
+        raise SummaryError(f"no bench folder {bench}")
+    names = {f"{corner}_duty_{duty}", f"{corner}_duty_{duty}.0"}
+    matches = [folder for folder in sorted(bench.iterdir()) if folder.is_dir() and folder.name in names]
+    if len(matches) != 1:
+        raise SummaryError(f"{len(matches)} run folders for {corner} at duty {duty} in {bench}")
+    return matches[0]
+
+
+def table(results, corners):
+    lines = [
+        "| Corner | LO | CIM3 at -6 dBm (dBc) | 3fLO - fBB at -6 dBm (dBc) | Gain at 80 mVpp (dB) "
+        "| Step outputs (dBm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        for duty in DUTIES:
+            values = results[corner, duty]
+            lines.append(f"| {corner} | {duty} % | {values['cim3_dbc']:.1f} | {values['lo3_dbc']:.1f} "
+                         f"| {values['gain_db']:.2f} | {values['out_low_dbm']:.2f}, {values['out_high_dbm']:.2f} |")
+    lines += ["", "Margin that the 33 % LO buys, 50 % minus 33 %.", "",
+              "| Corner | CIM3 margin (dB) | 3fLO - fBB margin (dB) |", "|---|---|---|"]
+    for corner in corners:
+        three, two = results[corner, 33], results[corner, 50]
+        lines.append(f"| {corner} | {two['cim3_dbc'] - three['cim3_dbc']:.1f} "
+                     f"| {two['lo3_dbc'] - three['lo3_dbc']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def summary(root, corners, target):
+    if not corners:
+        raise SummaryError("no corner named")
+    results = {(corner, duty): read_log(run_folder(root, corner, duty) / "post.log")
+               for corner in corners for duty in DUTIES}
+    text = table(results, corners)
+    Path(target).write_text(f"# duty50, extracted core\n\n{text}")
+    print(text, end="")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "--summary":
+        if len(argv) != 4:
+            print("usage: python3 -m upmixer.duty50_post --summary RUN_FOLDER CORNERS TABLE", file=sys.stderr)
+            return 2
+        try:
+            summary(argv[1], [corner for corner in argv[2].split(",") if corner], argv[3])
+        except SummaryError as error:
+            print(f"duty50: {error}", file=sys.stderr)
+            return 1
+        return 0
+    path = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."), RECORD)
+    return run_figures(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -306,6 +306,19 @@ rsil and the driver biased from a reference device of its own length and
 density (3.2, 3.4). The core bench gives the core's and the driver's gain apart
 at every corner.
 
+### 6.2 Whole-circuit benches started with path I off
+
+The tone and imbalance benches started from an operating point with lo_qn
+high and every line of path I low, so path I's gm drain sat discharged. When
+switching began, its charge kicked vcm up by 0.1 V, and the vcm loop took
+about 200 ns to bring it back (single runs of the imbalance bench at tt,
+extracted core, three baseband periods). The first period read a CIM3 of
+-59 dBc, an LO feedthrough of -45 dBc and 0.2 dB more gain than the third,
+which read -73 dBc and -71 dBc. The benches now start the ring with slot 0
+asserted, which holds lo_ip and lo_qp high at the operating point; vcm then
+stays within 3 mV of its level, and the first period reads within 2.5 dB of
+the third for CIM3 and 0.01 dB for the gain.
+
 ## 7 Layout and extraction
 
 ### 7.1 Segmented rsil drawn as overlapping segments
@@ -350,3 +363,46 @@ With the drawn core, one of the eight mismatch samples at tt found no
 operating point (CI run of commit 31af311), although the schematic core had
 solved in all eight. The imbalance bench now starts vcm at its tt level by a
 nodeset.
+
+## 8 Behavioural model
+
+### 8.1 Transconductor transfer from a static quad
+
+The first model took each path's transfer curve from a DC sweep with the quad
+held static. It gave the whole chain 0.7 dB less gain than the tone bench at
+tt. A DC sweep turns the output's DC voltage into gm drain swing that
+switching never gives, so the transfer is now the mean transconductor current
+under switching, from runs at +-50, +-150 and +-250 mV of DC input on the real
+LO lines.
+
+### 8.2 Steering runs started with path I off
+
+The first switching runs started the ring from state 000, like the first
+whole-circuit benches (6.2). Within their 10 ns vcm stood 0.1 V high, the
+current and a1 were 7 % high, and a3 came out with the wrong sign (-0.024 per
+V^2 against 0.107 from the DC sweep, both referred to a1). Started from state
+100, the switching runs give a1 2 % above the DC sweep and the same a3.
+
+### 8.3 3fLO - fBB from trapezoids
+
+Trapezoids on the measured crossings gave 3fLO - fBB of -73 dBc at tt, where
+the core bench reads -53 dBc at the output with ideal LO lines. The quads hand
+over the current in about 60 ps, not in the gates' 18 ps, because the gm
+drain must move at every handover. The harmonics from the second up are now
+taken from the quads' own current over one LO period, which gives -52 dBc.
+
+### 8.4 I/Q phase of the measured steering
+
+The measured steering put the I and Q fundamentals 93.9 degrees apart where
+the crossings give 89.8, and the model's image rejection fell to 29 dB against
+58 dB in the tone bench. The fundamental now keeps the crossings' timing, and
+only the higher harmonics come from the steering.
+
+### 8.5 Driver nonlinearity at its input
+
+With the driver's fitted compression applied to its input, the 50 % LO's
+3fLO - fBB at the core output (about -13 dBc) made a CIM3 of -50.5 dBc, where
+the duty50 bench reads -65.9 dBc on transistors. The driver compresses on its
+drain swing, so its nonlinearity now acts on the output, after the output
+network has cut 3fLO - fBB by 13 dB, and the model reads -63.3 dBc.
+

@@ -1,0 +1,71 @@
+# 33 % against 50 % LO
+
+## 1 Design
+
+Each path's quad sees a positive phase of 120 degrees, a gap of 60 degrees and
+a negative phase of 120 degrees, and during each gap its dump pair carries the
+transconductor current into both loads equally. This three-level drive has no
+third harmonic, so no 3LO filter is needed. A 50 % LO, with no gaps, has a
+strong third harmonic, which puts the baseband on 3fLO - fBB. In the handset
+the power amplifier's third-order term mixes that line with the wanted one onto
+fLO - 3fBB, where it adds to CIM3.
+
+## 2 Testbench
+
+The duty50 bench (benches/duty50.sp) holds the chain of the core bench: the
+mixer core, the output driver and bias, the balun and the 100 Ω differential
+load, with the baseband through 50 Ω a pin on vcm. The six LO lines are bench
+pulse sources with 30 ps edges, and every handover crosses at vdd - 0.15 V at
+its nominal edge. The parameter duty selects the LO. With duty = 33 the lines
+are those of the core bench. With duty = 50, lo_ip and lo_in are complementary
+50 % squares, lo_qp and lo_qn are the same a quarter period later, and gap_i
+and gap_q are held at 0 V, so the dump pairs are off and the quads switch the
+whole current. Each phase keeps its centre in both modes. The gap sources and
+every wire load stay in place with duty = 50, so only the duty differs.
+
+One transient holds two steps of one baseband period, 80 mVpp and 240 mVpp
+differential a path, after 30 ns to settle and with a 10 ns guard after the
+change. The low step is below the core bench's 100 mVpp because the 50 % LO has
+the larger fundamental. The spectra are taken at the balun output by the
+project's FFT code over whole baseband periods, and CIM3 and 3fLO - fBB are
+interpolated at -6 dBm between the two steps, in dB against output level. A
+run whose steps do not bracket -6 dBm fails. The transient runs with reltol
+1e-4 and a 2 ps maximum step, as the core bench does.
+
+## 3 Results
+
+All figures are from one run of `make duty50` on the files of commit df60779
+with the duty50 bench, its configuration and its post-processing added. The
+mixer core is the extracted layout with its fingers merged, and the driver and
+bias are schematics. The run took 5.6 minutes on 2 cores and 11.1 CPU-minutes
+(user and system time of make and its children). Both LO columns are bench
+pulses, so the table compares the two LO shapes and not the LO generator.
+
+The following table gives the figures at -6 dBm output, and the margin that the
+33 % LO buys as the 50 % figure minus the 33 % figure.
+
+| Corner | CIM3, 33 % (dBc) | CIM3, 50 % (dBc) | CIM3 margin (dB) | 3fLO - fBB, 33 % (dBc) | 3fLO - fBB, 50 % (dBc) | 3fLO - fBB margin (dB) |
+|---|---|---|---|---|---|---|
+| tt | -70.0 | -65.9 | 4.1 | -52.9 | -21.1 | 31.9 |
+| ff_m40C_1v32 | -79.5 | -64.0 | 15.5 | -55.1 | -21.0 | 34.2 |
+
+On the 100 Ω load the CIM3 margin is small. It is 4.1 dB at tt, and the 50 %
+LO meets the specification's -50 dBc by 14 dB or more at both corners. The
+33 % LO's benefit is in 3fLO - fBB, which it lowers by about 32 dB at tt and
+34 dB at ff_m40C_1v32. The 33 % CIM3 at ff_m40C_1v32 lies 79.5 dB below the
+wanted line, and no solver comparison was run for this bench, so its 15.5 dB
+margin carries the solver error of a line that small. The run does not
+separate the core's share of CIM3 from the driver's.
+
+The 50 % LO gives 1.26 dB more gain at 80 mVpp at tt (10.17 dB against
+8.91 dB) and 1.28 dB more at ff_m40C_1v32 (12.85 dB against 11.57 dB). The
+product's own LO generator adds width errors that bench pulses do not have. In
+the tone bench of the CI run of commit 1a496fc, on the extracted core, 3fLO - fBB
+is -41.0 dBc at tt and -48.0 dBc at ff_m40C_1v32, so the margin of the product
+over a 50 % LO is smaller than the 33 % column shows.
+
+## 4 With the power amplifier
+
+The CIM3 that the power amplifier makes from 3fLO - fBB, and so the margin of
+the 33 % LO in the handset, follows from the behavioural model in the next
+section.
