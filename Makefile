@@ -40,9 +40,10 @@ duty50: deps
 	$(SIGNOFF) sim benches/duty50.toml duty50 --corner tt,ff_m40C_1v32 --at duty=33,50 -j 2 --out build/duty50
 	$(PYTHON) -m upmixer.duty50_post --summary build/duty50 tt,ff_m40C_1v32 build/duty50/summary.md
 
-# datasheet plots from the last sign-off run of the upconverter
-datasheet: deps
+# datasheet plots from the last sign-off run of the upconverter, and the core layout
+datasheet: deps gds
 	$(PYTHON) -m upmixer.datasheet_plots build/signoff/upconverter doc/plots
+	klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds -rd png=doc/plots/core_layout.png
 
 # drawn mixer core, never committed
 # The kit's PCell code writes and deletes fixed names under the temporary

@@ -2,7 +2,7 @@
 # render.py  PNG of the drawn mixer core
 # ----------------------------------------------------------------------------
 
-# Run as: klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds -rd png=doc/mixer_core_layout.png
+# Run as: klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds -rd png=doc/plots/core_layout.png
 
 import os
 

@@ -94,8 +94,11 @@ RUN_OFFSETS = {"a": (1, 1), "b": (-1, -1), "c": (1, -1), "d": (-1, 1),
                "p3": (3, 3), "m3": (-3, -3), "p5": (5, 5), "m5": (-5, -5)}
 
 
-def write_lo(folder, step=LO_STEP_S, delay=0.0, drop=None, runs=8, polynomials=POLYNOMIALS):
-    """The first runs of RUN_OFFSETS as model_lo_a.txt and on; drop names a line held low."""
+def write_lo(folder, step=LO_STEP_S, delay=0.0, drop=None, runs=8, polynomials=POLYNOMIALS, compression=0.0):
+    """The first runs of RUN_OFFSETS as model_lo_a.txt and on; drop names a line held low.
+
+    compression scales each run's core current by 1 + compression * x^2, x the run's offset.
+    """
     time = np.arange(0, LO_STOP_S + step / 2, step)
     start = time[-1] - T
     crossings = {"i": start + CROSSINGS_I + delay, "q": start + CROSSINGS_Q + delay}
@@ -115,7 +118,8 @@ def write_lo(folder, step=LO_STEP_S, delay=0.0, drop=None, runs=8, polynomials=P
     for run in list(RUN_OFFSETS)[:runs]:
         offsets = dict(zip(("i", "q"), RUN_OFFSETS[run]))
         level = {path: gm_current(path, model_bench.SWING_V * offsets[path], polynomials) for path in ("i", "q")}
-        core = level["i"] * steering["i"] + level["q"] * steering["q"] + common
+        scale = 1 + compression * (model_bench.SWING_V * offsets["i"]) ** 2
+        core = (level["i"] * steering["i"] + level["q"] * steering["q"]) * scale + common
         columns = [time, *[lines[name] for name in order], core, level["i"] + ripple, level["q"] + ripple]
         write(folder / f"model_lo_{run}.txt", names, columns)
 
@@ -255,6 +259,20 @@ def test_transconductor_cubic_from_two_pairs(tmp_path):
     assert polynomial[1] == pytest.approx(cubic["q"][1], rel=1e-6)
     assert polynomial[3] == pytest.approx(cubic["q"][3], rel=1e-3)
     assert polynomial[4] == 0 and polynomial[5] == 0
+
+
+def test_transconductor_takes_handover_compression(tmp_path):
+    # A core fundamental of (1 + k x^2) times the current turns a1 x + a3 x^3
+    # into a1 x + (a3 + k a1) x^3 + k a3 x^5.
+    k = -0.5
+    cubic = {path: np.concatenate([values[:4], [0.0, 0.0]]) for path, values in POLYNOMIALS.items()}
+    write_lo(tmp_path, polynomials=cubic, compression=k)
+    for path in ("i", "q"):
+        polynomial = np.array(model_bench.transconductor(tmp_path, path, LOAD_OHM, 8))
+        a1, a3 = cubic[path][1], cubic[path][3]
+        assert polynomial[1] == pytest.approx(a1, rel=1e-5)
+        assert polynomial[3] == pytest.approx(a3 + k * a1, rel=1e-3)
+        assert polynomial[5] == pytest.approx(k * a3, rel=1e-2)
 
 
 def test_transconductor_missing_run_fails(tmp_path):

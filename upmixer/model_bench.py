@@ -90,25 +90,58 @@ def last_period(time, *values):
 # Parameters from the block decks
 # ----------------------------------------------------------------------------
 
+def handover_compression(folder, pairs):
+    """The core's output fundamental over its transconductor current, at each pair's amplitude, over its value at zero.
+
+    The quads steer a larger current later, because the gm drains must move
+    further at each handover, so the core's output fundamental compresses
+    faster than the transconductor current does (a3 of -0.19 against -0.23
+    per V^2 of a1 at tt). Pairs a and b, p3 and m3, p5 and m5 offset both paths
+    alike, so this ratio is the two paths' together: the fundamental over the
+    one that each path's current would give through its steering of runs a to
+    d. Its value at zero comes from a fit in even powers of the amplitude.
+    """
+    steering = steering_harmonics(folder)
+    unit = {path: complex(steering[path]["steering_re"][1], steering[path]["steering_im"][1]) for path in ("i", "q")}
+    amplitudes, ratios = [], []
+    for size, (plus, minus) in pairs:
+        records = [table(folder / f"model_lo_{run}.txt", ("time", "core", "i_gm", "q_gm")) for run in (plus, minus)]
+        (time, core_plus, i_plus, q_plus), (other, core_minus, i_minus, q_minus) = records
+        if len(time) != len(other) or not np.allclose(time, other):
+            raise BenchError(f"runs {plus} and {minus} have different time grids")
+        core, i_current, q_current = last_period(time, (core_plus - core_minus) / 2,
+                                                 (i_plus - i_minus) / 2, (q_plus - q_minus) / 2)
+        expected = np.mean(i_current) * unit["i"] + np.mean(q_current) * unit["q"]
+        if abs(expected) == 0:
+            raise BenchError(f"runs {plus} and {minus} give no transconductor current difference")
+        fundamental = np.fft.fft(core)[1] / PERIOD_SAMPLES
+        amplitudes.append(SWING_V * size)
+        ratios.append(float(np.real(fundamental * np.conj(expected))) / abs(expected) ** 2)
+    amplitudes = np.array(amplitudes)
+    at_zero = np.linalg.solve(amplitudes[:, None] ** (2 * np.arange(len(pairs))), ratios)[0]
+    return np.array(ratios) / at_zero
+
+
 def transconductor(folder, path, load_ohm, runs):
     """Polynomial of the core's output voltage against one path's DC input, under switching.
 
     Each pair of runs at +-x gives the odd part of the mean transconductor
     current from its difference and the even part from its sum. The core's
     differential output voltage at DC is half the differential current times
-    the differential load, so u = load / 2 * i. With two pairs the fit stops
-    at the cube.
+    the differential load, so u = load / 2 * i. The odd part also takes the
+    quads' handover compression. With two pairs the fit stops at the cube.
     """
     pairs = PAIRS[:runs // 2 - 1]
     amplitudes = SWING_V * np.array([size for size, _ in pairs], float)
+    compression = handover_compression(folder, pairs)
     odd, even = [], []
-    for _, (plus, minus) in pairs:
+    for (_, (plus, minus)), factor in zip(pairs, compression):
         records = [table(folder / f"model_lo_{run}.txt", ("time", f"{path}_gm")) for run in (plus, minus)]
         (time, gm_plus), (other, gm_minus) = records
         if len(time) != len(other) or not np.allclose(time, other):
             raise BenchError(f"runs {plus} and {minus} have different time grids")
         odd_gm, even_gm = last_period(time, (gm_plus - gm_minus) / 2, (gm_plus + gm_minus) / 2)
-        odd.append(load_ohm / 2 * np.mean(odd_gm))
+        odd.append(load_ohm / 2 * np.mean(odd_gm) * factor)
         even.append(load_ohm / 2 * np.mean(even_gm))
     powers = np.arange(len(pairs))
     odd_terms = np.linalg.solve(amplitudes[:, None] ** (2 * powers + 1), odd)

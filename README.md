@@ -95,7 +95,7 @@ LVS. The block benches at the crossings of the ranges are in doc/crossings.md.
 signoff/pending lists every row still missed, with its reason, and
 doc/failures.md the causes found so far.
 
-![Mixer core layout](doc/mixer_core_layout.png)
+![Mixer core layout](doc/plots/core_layout.png)
 
 ## 2 Use
 
