@@ -366,14 +366,20 @@ nodeset.
 
 ## 8 Behavioural model
 
+Figures in this section come from single runs of the model bench at tt
+(signoff sim, extracted core, schematic LO generator, driver and bias) between
+commits df60779 and cf33cd7, unless the entry names another run.
+
 ### 8.1 Transconductor transfer from a static quad
 
 The first model took each path's transfer curve from a DC sweep with the quad
-held static. It gave the whole chain 0.7 dB less gain than the tone bench at
-tt. A DC sweep turns the output's DC voltage into gm drain swing that
-switching never gives, so the transfer is now the mean transconductor current
-under switching, from runs at +-50, +-150 and +-250 mV of DC input on the real
-LO lines.
+held static, and its gain stood 0.7 dB under the tone bench at tt. The
+transfer is now the mean transconductor current under switching, from runs at
++-50, +-150 and +-250 mV of DC input on the real LO lines. Once the switching
+runs started with both paths conducting (8.2), their a3 came out equal to the
+static sweep's, so the static quad had not set the model's CIM3 error; that
+came from the steering (8.3, 8.6). The model's gain now stands 0.3 dB under
+the tone bench at tt (8.53 against 8.83 dB).
 
 ### 8.2 Steering runs started with path I off
 
@@ -383,13 +389,19 @@ current and a1 were 7 % high, and a3 came out with the wrong sign (-0.024 per
 V^2 against 0.107 from the DC sweep, both referred to a1). Started from state
 100, the switching runs give a1 2 % above the DC sweep and the same a3.
 
-### 8.3 3fLO - fBB from trapezoids
+### 8.3 3fLO - fBB from trapezoids and from the channel currents
 
-Trapezoids on the measured crossings gave 3fLO - fBB of -73 dBc at tt, where
-the core bench reads -53 dBc at the output with ideal LO lines. The quads hand
-over the current in about 60 ps, not in the gates' 18 ps, because the gm
-drain must move at every handover. The harmonics from the second up are now
-taken from the quads' own current over one LO period, which gives -52 dBc.
+Trapezoids on the measured crossings gave a 3fLO - fBB of -73 dBc at tt,
+where the tone bench reads -40 dBc at the output. The quads hand over in
+about 60 ps, not in the gates' 18 ps, because the gm drain must move at every
+handover. Taken next from the quads' channel currents over one LO period, the
+steering's third harmonic stood 44 dB under its fundamental, and from a probe
+of the core's output node 57 dB under. Both miss the handover charge that
+reaches the outputs through the switches' capacitance. The steering is now
+the core's short-circuit output current, with the outputs clamped at their
+operating level: its third harmonic stands 25 dB under the fundamental, the
+core output carries a 3fLO - fBB of -29.5 dBc, and the model reads -38.5 dBc
+at the output against the tone bench's -40.1 dBc.
 
 ### 8.4 I/Q phase of the measured steering
 
@@ -406,3 +418,14 @@ the duty50 bench reads -65.9 dBc on transistors. The driver compresses on its
 drain swing, so its nonlinearity now acts on the output, after the output
 network has cut 3fLO - fBB by 13 dB, and the model reads -63.3 dBc.
 
+### 8.6 CIM3 3.4 dB from the transistors
+
+With the steering of 8.3, the model read a CIM3 of -70.5 dBc at the
+transistor step's input at tt, where the whole circuit on transistors reads
+-73.9 dBc: 3.4 dB apart, against the 3 dB of the model_cim3 row. The
+transfer took the transconductors' channel current, but the quads steer a
+larger current later, because the gm drains must move further at each
+handover. The core's output fundamental therefore compresses faster than the
+channel current, with a3 of -0.19 per V^2 of a1 against -0.23. The transfer's
+odd part now takes that compression, from the core's short-circuit current in
+the same runs, and the model reads -72.1 dBc, 1.8 dB from the transistors.
