@@ -112,4 +112,353 @@ The sign-off corners are tt (27 °C, 1.20 V), ss_m40C_1v08, sf_85C_1v08,
 ff_85C_1v32 and ff_m40C_1v32, with the kit's worst-case passives at the slow
 corners and best-case passives at the fast ones.
 
-@@CHARACTERISTICS@@
+4 Electrical characteristics
+============================
+
+Every figure of this section is from the sign-off run of CI on a clean clone
+of commit 5f6a0f9. The limit is the specification's where the row is one of
+its rows, and the project's own otherwise. The worst figure is the worst over
+the five corners, or over the eight mismatch samples at tt. The source column
+marks each figure as follows: extracted is the whole circuit on transistors
+with the extracted mixer core and the schematic LO generator, driver and bias;
+core is the extracted mixer core alone with ideal LO lines; schematic is a
+schematic block alone; model is the behavioural model on parameters from
+block decks at the same corner.
+
+The following table gives the rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 18 20
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - CIM3 (fLO − 3fBB) at −6 dBm output
+     - ≤ −50 dBc
+     - −67.7 dBc
+     - sf_85C_1v08
+     - extracted
+   * - Output 1 dB compression point
+     - ≥ −3 dBm
+     - +1.18 dBm
+     - sf_85C_1v08
+     - extracted
+   * - SSB voltage conversion gain at 100 mVpp
+     - ≥ 6 dB
+     - 6.40 dB
+     - sf_85C_1v08
+     - extracted
+   * - Image rejection at −6 dBm, untrimmed
+     - ≥ 35 dB
+     - 41.9 dB
+     - tt, sample 8
+     - extracted
+   * - LO feedthrough at −6 dBm, untrimmed
+     - ≤ −30 dBc
+     - −37.8 dBc
+     - tt, sample 8
+     - extracted
+   * - Supply power
+     - ≤ 40 mW
+     - 38.1 mW
+     - tt
+     - extracted
+   * - Model CIM3 against transistor CIM3
+     - ≤ 3 dB
+     - 1.79 dB
+     - tt
+     - model and extracted
+   * - Wanted sideband over image, typical corner
+     - ≥ 20 dB
+     - 57.2 dB
+     - tt
+     - extracted
+   * - Wanted sideband over image, every corner
+     - ≥ 20 dB
+     - 47.5 dB
+     - ss_m40C_1v08
+     - extracted
+   * - Reference current settled after the supply ramp
+     - ≤ 2 µs
+     - 0.61 µs
+     - ss_m40C_1v08
+     - schematic
+   * - CIM3 at −6 dBm output, stretch
+     - ≤ −60 dBc
+     - −67.7 dBc
+     - sf_85C_1v08
+     - extracted
+   * - 3fLO − fBB at −6 dBm output, stretch
+     - ≤ −45 dBc
+     - −36.7 dBc (missed)
+     - sf_85C_1v08
+     - extracted
+
+The following table gives the project's own rows, which hold the blocks to
+the budgets that the specification's rows need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 18 20
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Transconductor VDS − VDSAT, through the −1 dBm step
+     - ≥ 0 V
+     - 0.089 V
+     - sf_85C_1v08
+     - extracted
+   * - Largest VDS or VGS of any sg13_lv device, +5 dBm step included
+     - ≤ 1.65 V
+     - 1.34 V
+     - ff_m40C_1v32
+     - extracted
+   * - LO width error, four phases and two gaps
+     - ≤ 3 ps
+     - 2.22 ps
+     - ss_m40C_1v08
+     - extracted
+   * - Systematic I/Q skew
+     - ≤ 1 ps
+     - 0.73 ps
+     - tt
+     - extracted
+   * - I/Q skew
+     - ≤ 5 ps
+     - 2.02 ps
+     - ss_m40C_1v08
+     - extracted
+   * - Supply minus the switch gates' crossing
+     - ≤ 0.15 V
+     - 0.098 V
+     - ff_85C_1v32
+     - extracted
+   * - Setup slack of the line mux enables
+     - ≥ 0 ps
+     - −1.09 ps (missed)
+     - ss_m40C_1v08
+     - extracted
+   * - Hold slack of the line mux enables
+     - ≥ 0 ps
+     - 5.2 ps
+     - ff_m40C_1v32
+     - extracted
+   * - LO cycles from the worst ring state
+     - ≤ 4
+     - 1
+     - every corner
+     - extracted
+   * - vcm loop gain at low frequency
+     - ≥ 20 dB
+     - 22.2 dB
+     - sf_85C_1v08
+     - schematic
+   * - vcm loop phase margin
+     - ≥ 45°
+     - 91.1°
+     - ff_m40C_1v32
+     - schematic
+   * - Core CIM3 at −6 dBm, ideal LO lines
+     - ≤ −50 dBc
+     - −63.2 dBc
+     - sf_85C_1v08
+     - core
+   * - Quad switch VDS − VDSAT
+     - ≥ 0 V
+     - 0.030 V
+     - ff_85C_1v32
+     - core
+   * - Dump half VDS − VDSAT
+     - ≥ 0 V
+     - 0.023 V
+     - ff_85C_1v32
+     - core
+   * - Transconductor VDS − VDSAT, core alone
+     - ≥ 0 V
+     - 0.070 V
+     - sf_85C_1v08
+     - core
+   * - Output resistance of a dump half in its gap
+     - ≥ 25 kΩ
+     - 12.4 kΩ (missed)
+     - tt
+     - core
+   * - Model CIM3 at −6 dBm output
+     - ≤ −50 dBc
+     - @@MODEL_CIM3_WORST@@
+     - @@MODEL_CIM3_CORNER@@
+     - model
+   * - Model image rejection at −6 dBm
+     - ≥ 35 dB
+     - 45.8 dB
+     - tt, sample 2
+     - model
+   * - Model LO feedthrough at −6 dBm
+     - ≤ −30 dBc
+     - −41.2 dBc
+     - tt, sample 5
+     - model
+
+The following table gives the whole circuit's main figures at each corner.
+
+@@CORNER_TABLE@@
+
+The output spectrum at −6 dBm at tt, from the tone bench, is the following.
+
+.. image:: plots/output_spectrum.png
+
+The gain over the corners, from the tone bench, is the following.
+
+.. image:: plots/gain_corners.png
+
+The LO lines at the switch gates at tt and at ss_m40C_1v08, the slowest
+corner, are the following, from the lo bench with the drawn core as load.
+
+.. image:: plots/lo_lines.png
+
+5 Linearity against output power
+================================
+
+The model sweeps the output from −20 dBm to +6 dBm at every corner. The
+following plot gives its CIM3 and 3fLO − fBB at tt with the tone bench's
+transistor points, and the table gives the model's figures at −6 dBm at each
+corner with its compression point.
+
+.. image:: plots/cim3_sweep.png
+
+@@MODEL_TABLE@@
+
+6 LTE-20
+========
+
+The model runs one 0.5 ms slot of a 100-resource-block LTE-20 uplink signal
+(SC-FDMA, QPSK and 16QAM, fixed seed) at −6 dBm mean output. ACLR is the
+power in the E-UTRA adjacent channel (18 MHz wide, 20 MHz away) over the
+wanted channel, and EVM is taken after a zero-forcing equaliser estimated from
+the known symbols. The
+following table gives both at each corner, from the model bench of the same
+CI run.
+
+@@LTE_TABLE@@
+
+The ACLR is set by the output driver's compression at the signal's peaks.
+With the driver made linear in the model at tt, the QPSK ACLR falls to
+−70 dBc. The output spectrum at tt is the following.
+
+.. image:: plots/lte_spectrum.png
+
+7 Noise
+=======
+
+The following figures are estimates. ngspice has no periodic noise analysis
+and its devices are silent in transient, so the model takes the output noise
+from two .noise runs of the chain, one with both paths in a phase and one with
+both in their gaps, and weights them by the share of the period in a phase.
+The LO generator's own noise is not included.
+The receive frequency is 751 MHz, 31 MHz below the carrier. The following table
+gives the noise at the output, referred to the 100 Ω load, from the same CI run.
+
+@@NOISE_TABLE@@
+
+8 33 % against 50 % LO
+======================
+
+The duty50 bench reruns the chain of the core bench with bench pulses as LO
+lines, once with the 33 % LO and once with a 50 % LO whose gaps are held off
+(`make duty50`, extracted core, on the files of commit df60779). The following
+table gives its figures at −6 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CIM3, 33 %
+     - CIM3, 50 %
+     - 3fLO − fBB, 33 %
+     - 3fLO − fBB, 50 %
+   * - tt
+     - −70.0 dBc
+     - −65.9 dBc
+     - −52.9 dBc
+     - −21.1 dBc
+   * - ff_m40C_1v32
+     - −79.5 dBc
+     - −64.0 dBc
+     - −55.1 dBc
+     - −21.0 dBc
+
+On the 100 Ω load the CIM3 margin is 4.1 dB at tt, and the 50 % LO also meets
+the specification's −50 dBc. The 33 % LO lowers 3fLO − fBB by 32 to 34 dB,
+which the power amplifier's third-order term would turn into CIM3. The
+following table gives the model's CIM3 at tt through an amplifier of stated
+IIP3, with −6 dBm at its input, on the parameters of the same CI run.
+
+@@PA_TABLE@@
+
+With +5 dBm of amplifier IIP3 the 50 % LO misses −50 dBc, while the 33 % LO
+meets it by 9.5 dB. The design note "33 % against 50 % LO" gives both runs in
+full.
+
+9 Crossings of the ranges
+=========================
+
+The lo, core, driver and startup benches were run once at five corners
+between the sign-off corners (`make crossings`, schematic, commit 1c984bc):
+fs_m40C_1v08, fs_85C_1v08, ff_85C_1v08, ss_m40C_1v08_bcs and
+ff_85C_1v32_wcs. Every block worked at each of them. The setup slack misses
+by 1.2 ps at ss_m40C_1v08_bcs, as at ss_m40C_1v08, and the thinnest core
+margins are 9 mV for the switches and 2 mV for the dump halves at
+ff_85C_1v32_wcs. The design note "Block benches at the crossings" gives every
+figure.
+
+10 Layout
+=========
+
+The mixer core, with both transconductors, quads, dump pairs and their rsil
+loads, is drawn common-centroid by a gdstk script. It is 543.8 µm by 133.2 µm
+(72,413 µm²), clean in the kit's KLayout DRC (antenna and density rules not
+run) and matched in LVS, and every figure marked extracted or core above is
+simulated from its extraction with the fingers of each device merged.
+
+.. image:: plots/core_layout.png
+
+11 Known limitations
+====================
+
+The following rows stay open in signoff/pending, each with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - State
+   * - lo_setup
+     - −1.09 ps of setup slack at ss_m40C_1v08 with a 5 % clock duty error,
+       from the first ring latch behind the start gate. Three sizings of the
+       start gate were run, best −1.1 ps, and the ring still starts in one
+       cycle at every corner.
+   * - core_dump_rout
+     - 12.4 kΩ a dump half at tt against 25 kΩ. Five sizings were run, best
+       15.3 kΩ, which left the chain gain at 5.8 dB.
+   * - lo3_stretch
+     - 3fLO − fBB of −36.7 dBc at sf_85C_1v08 against the stretch −45 dBc,
+       set by the dump halves' output resistance and by the handover charge
+       that the switches' capacitance puts on the outputs.
+   * - hv_output_stage
+     - The output cascodes' drains reach 1.63 to 1.88 V above the substrate
+       at +2 dBm, above the kit models' 1.6 V drain-to-bulk bound. VDS and
+       VGS stay within 1.65 V. The sg13_hv output stage is later work.
+
+Other limitations are as follows. The LO generator, driver and bias are
+simulated as schematics with estimated wire loads. The noise figures are
+estimates. The model's image rejection and LO feedthrough per mismatch sample
+do not track the imbalance bench's samples of the same number, and only their
+worst cases are compared. The model's gain stands up to 0.5 dB under the tone
+bench's, at tt and at sf_85C_1v08.

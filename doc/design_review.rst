@@ -211,3 +211,80 @@ that now covers it.
        removed, and fewer transistors in the LO generator.
      - CI CPU time in the README. The comparison with the reference run is in
        doc/solver_settings.md.
+
+3 Review with the behavioural model
+===================================
+
+The behavioural model was compared with the whole circuit on transistors at
+tt, run at every corner and on eight mismatch samples, and the 50 % LO was run
+on the extracted core (`make duty50`). Figures come from the CI run of commit
+5f6a0f9 unless a row names another run. The table gives each fault or case
+found there and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F10
+     - The tone and imbalance benches started with path I's gm drain
+       discharged, and the kick of the first handovers moved vcm by 0.1 V
+       for about 200 ns. The first baseband period read a CIM3 of -59 dBc and
+       an LO feedthrough of -45 dBc, against -73 and -71 dBc once settled.
+     - Serious
+     - The ring starts with slot 0 asserted, so both paths conduct from the
+       operating point.
+     - Tone and imbalance benches, and the model bench's whole-circuit step,
+       which reads its second baseband period.
+   * - M1
+     - The model's CIM3 at tt stood 4.0 dB, then 3.4 dB, from the
+       transistors while its steering and transfer came from the quads'
+       channel currents, which miss the handover charge and the handover
+       compression.
+     - Serious
+     - Steering and transfer compression from the core's short-circuit output
+       current. The model reads -72.1 dBc against -73.9 dBc on transistors,
+       1.8 dB apart.
+     - model_cim3 row at tt, and model_cim3_corners at every corner.
+   * - M2
+     - On the 100 Ω load the 33 % LO buys only 4.1 dB of CIM3 over a 50 % LO
+       at tt (bench pulses, extracted core), although it lowers 3fLO - fBB by
+       32 dB. The margin lies in the power amplifier, whose third-order term
+       turns 3fLO - fBB into CIM3.
+     - Moderate
+     - None in the circuit. The model carries the comparison through an
+       amplifier of stated IIP3 (doc/duty50.md, section 4). With +5 dBm of
+       IIP3 the 50 % LO gives -43 dBc and misses the specification's -50 dBc,
+       while the 33 % LO gives -60 dBc.
+     - make duty50, and the model's amplifier table.
+   * - M3
+     - The LTE-20 ACLR at -6 dBm is set by the driver's compression at the
+       signal's peaks: -47.6 dBc at tt, and -70 dBc with the driver made
+       linear in the model. The tone benches, which hold CIM3 at -67.7 dBc or
+       better, do not show it.
+     - Moderate
+     - None. The specification has no ACLR row, and the figure is on the
+       datasheet for the amplifier's budget.
+     - Model bench LTE-20 at every corner.
+   * - M4
+     - The output noise 31 MHz below the carrier (751 MHz, the receive band)
+       is -139.8 dBc/Hz at tt, an estimate from .noise in the two LO states.
+       No transistor bench measures noise.
+     - Moderate
+     - None. The specification sets no noise limit. The estimate is on the
+       datasheet.
+     - Model bench noise figures at every corner.
+   * - M5
+     - The model's image rejection and LO feedthrough on the block decks'
+       mismatch samples differ from the imbalance bench's samples of the same
+       number by up to 20 dB (sample 4 gives 59.9 dB of image rejection in
+       the model against 79.6 dB on transistors). The two benches were not
+       checked to draw the same device offsets for one sample number.
+     - Minor
+     - None yet. The model's worst samples (45.8 dB, -41.2 dBc) and the
+       transistors' (41.9 dB, -37.8 dBc) both meet the specification.
+     - model_irr and model_loft rows, and the irr and loft rows.

@@ -66,6 +66,32 @@ over a 50 % LO is smaller than the 33 % column shows.
 
 ## 4 With the power amplifier
 
-The CIM3 that the power amplifier makes from 3fLO - fBB, and so the margin of
-the 33 % LO in the handset, follows from the behavioural model in the next
-section.
+In the handset the power amplifier's third-order term mixes 3fLO - fBB with
+the wanted line onto fLO - 3fBB, so the margin of the 33 % LO grows as the
+amplifier's IIP3 falls. The behavioural model (upmixer/model.py) carries both
+LOs through an amplifier of stated IIP3, a memoryless cubic at the amplifier's
+input referred to the upconverter's output. The 33 % LO is the product's own,
+with the crossings and the measured steering of the LO generator. The 50 %
+LO is an ideal square centred on each positive phase, with the mean edge time
+of the handovers that it replaces, no gaps and no dump current.
+
+The following table gives the model's figures at tt with -6 dBm at the
+amplifier input, on the parameters of the model bench in the CI run of commit
+5f6a0f9 (`python3 -m upmixer.model model_parameters.json --pa 0,5,10,15,20`).
+
+| Amplifier IIP3 (dBm) | CIM3, 33 % (dBc) | CIM3, 50 % (dBc) | CIM3 margin (dB) | 3fLO - fBB, 33 % (dBc) | 3fLO - fBB, 50 % (dBc) |
+|---|---|---|---|---|---|
+| +0 | -48.0 | -32.3 | 15.7 | -38.7 | -26.5 |
+| +5 | -59.5 | -43.4 | 16.1 | -38.6 | -23.7 |
+| +10 | -67.2 | -51.9 | 15.3 | -38.5 | -23.1 |
+| +15 | -69.7 | -57.8 | 11.9 | -38.5 | -23.0 |
+| +20 | -70.1 | -60.9 | 9.2 | -38.5 | -22.9 |
+
+Without an amplifier the model gives -70.1 dBc for the 33 % LO and -62.7 dBc
+for the 50 % LO, a margin of 7.4 dB where the bench pulses on transistors give
+4.1 dB (section 3). With an amplifier of +10 dBm IIP3 or less the margin is
+15 dB or more, and with +5 dBm the 50 % LO misses the specification's -50 dBc
+by 6.6 dB while the 33 % LO meets it by 9.5 dB. With 0 dBm both miss. The
+product's 3fLO - fBB of about -38.5 dBc, against the -52.9 dBc of bench pulses at tt,
+is what limits the 33 % LO there, and the open rows core_dump_rout and
+lo3_stretch name its causes.
