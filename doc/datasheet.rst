@@ -116,7 +116,7 @@ corners and best-case passives at the fast ones.
 ============================
 
 Every figure of this section is from the sign-off run of CI on a clean clone
-of commit 5f6a0f9. The limit is the specification's where the row is one of
+of commit c8778c9. The limit is the specification's where the row is one of
 its rows, and the project's own otherwise. The worst figure is the worst over
 the five corners, or over the eight mismatch samples at tt. The source column
 marks each figure as follows: extracted is the whole circuit on transistors
@@ -291,8 +291,8 @@ the budgets that the specification's rows need.
      - core
    * - Model CIM3 at −6 dBm output
      - ≤ −50 dBc
-     - @@MODEL_CIM3_WORST@@
-     - @@MODEL_CIM3_CORNER@@
+     - −64.5 dBc
+     - sf_85C_1v08
      - model
    * - Model image rejection at −6 dBm
      - ≥ 35 dB
@@ -307,9 +307,61 @@ the budgets that the specification's rows need.
 
 The following table gives the whole circuit's main figures at each corner.
 
-@@CORNER_TABLE@@
+.. list-table::
+   :header-rows: 1
 
-The output spectrum at −6 dBm at tt, from the tone bench, is the following.
+   * - Corner
+     - Gain (dB)
+     - Sideband (dB)
+     - CIM3 (dBc)
+     - 3fLO − fBB (dBc)
+     - Image (dB)
+     - LO feedthrough (dBc)
+     - OP1dB (dBm)
+   * - tt
+     - 8.85
+     - 57.2
+     - −76.6
+     - −41.0
+     - 57.8
+     - −68.5
+     - +2.16
+   * - ss_m40C_1v08
+     - 8.12
+     - 47.5
+     - −70.7
+     - −40.8
+     - 47.9
+     - −68.9
+     - +2.73
+   * - sf_85C_1v08
+     - 6.40
+     - 55.4
+     - −67.7
+     - −36.7
+     - 55.9
+     - −72.0
+     - +1.18
+   * - ff_85C_1v32
+     - 9.53
+     - 62.6
+     - −84.0
+     - −41.6
+     - 62.9
+     - −67.7
+     - +1.31
+   * - ff_m40C_1v32
+     - 11.53
+     - 62.9
+     - −78.5
+     - −47.5
+     - 63.7
+     - −64.2
+     - +2.36
+
+The output spectrum at tt, from the tone bench's step nearest −6 dBm, which
+is at −4.6 dBm, is the following. The tone bench reads its −6 dBm figures
+between that step and the one at −7.6 dBm.
 
 .. image:: plots/output_spectrum.png
 
@@ -332,7 +384,62 @@ corner with its compression point.
 
 .. image:: plots/cim3_sweep.png
 
-@@MODEL_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - CIM3 (dBc)
+     - 3fLO − fBB (dBc)
+     - OP1dB (dBm)
+     - CIM3, 50 % LO (dBc)
+     - 3fLO − fBB, 50 % LO (dBc)
+   * - tt
+     - 8.53
+     - −70.1
+     - −38.5
+     - +2.13
+     - −62.7
+     - −22.9
+   * - ss_m40C_1v08
+     - 8.01
+     - −68.0
+     - −38.3
+     - +2.89
+     - −69.0
+     - −22.9
+   * - sf_85C_1v08
+     - 5.93
+     - −64.5
+     - −34.9
+     - +0.85
+     - −62.8
+     - −23.9
+   * - ff_85C_1v32
+     - 9.03
+     - −71.4
+     - −38.6
+     - +1.36
+     - −59.5
+     - −22.8
+   * - ff_m40C_1v32
+     - 11.31
+     - −75.2
+     - −43.0
+     - +2.73
+     - −61.6
+     - −21.9
+
+The model's CIM3 stands above the tone bench's at every corner: by 2.6 dB at
+ss_m40C_1v08, 3.1 dB at sf_85C_1v08, 3.4 dB at ff_m40C_1v32, 6.5 dB at tt and
+12.6 dB at ff_85C_1v32. The model is compared with the transistors at tt
+alone, in one whole-circuit step at −6.62 dBm, where they stand 1.8 dB apart
+(−72.1 against −73.9 dBc). That step reads 2.7 dB above the tone bench's
+−76.6 dBc at −6 dBm, which is interpolated between two steps and carries the
+tone bench's 3.5 dB solver tolerance below −65 dBc (design note "Solver
+settings of the tone and imbalance benches"). The model's worst CIM3 is thus the pessimistic bound of the two.
+At ss_m40C_1v08 the model gives the 50 % LO 1.0 dB less CIM3 than the 33 %
+LO on the 100 Ω load; section 8 gives the comparison through an amplifier.
 
 6 LTE-20
 ========
@@ -345,11 +452,66 @@ the known symbols. The
 following table gives both at each corner, from the model bench of the same
 CI run.
 
-@@LTE_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - QPSK ACLR low (dB)
+     - QPSK ACLR high (dB)
+     - QPSK EVM (%)
+     - 16QAM ACLR low (dB)
+     - 16QAM ACLR high (dB)
+     - 16QAM EVM (%)
+   * - tt
+     - −47.6
+     - −47.7
+     - 0.62
+     - −46.6
+     - −46.6
+     - 0.82
+   * - ss_m40C_1v08
+     - −50.1
+     - −50.2
+     - 0.56
+     - −49.0
+     - −49.0
+     - 0.69
+   * - sf_85C_1v08
+     - −45.1
+     - −45.2
+     - 0.82
+     - −44.1
+     - −44.0
+     - 1.10
+   * - ff_85C_1v32
+     - −45.9
+     - −46.0
+     - 0.74
+     - −44.9
+     - −44.9
+     - 0.99
+   * - ff_m40C_1v32
+     - −48.9
+     - −49.0
+     - 0.53
+     - −47.9
+     - −47.9
+     - 0.71
+
+With the I/Q gain and phase errors and offsets of the eight mismatch samples
+at tt, the worst EVM is 0.90 % for QPSK and 0.89 % for 16QAM, both at sample
+5. These runs take the driver as linear, to save time, so they give EVM and
+not ACLR. The specification sets no ACLR or EVM limit. The master's thesis
+"System-level analysis of a direct-digital RF modulator for LTE transmitters",
+section 2.4, gives the standard's 30 dB of E-UTRA ACLR and 17.5 % and 12.5 %
+of EVM for QPSK and 16QAM at the antenna, and about 45 dB of ACLR as a typical
+target for an I/Q modulator, which leaves room for the amplifier. The
+upconverter meets that 45 dB at tt, ss_m40C_1v08 and ff_m40C_1v32 and misses
+it by up to 1.0 dB at sf_85C_1v08 and ff_85C_1v32 with 16QAM.
 
 The ACLR is set by the output driver's compression at the signal's peaks.
 With the driver made linear in the model at tt, the QPSK ACLR falls to
-−70 dBc. The output spectrum at tt is the following.
+−70 dBc. The model's 16QAM output spectrum at tt is the following.
 
 .. image:: plots/lte_spectrum.png
 
@@ -364,7 +526,40 @@ The LO generator's own noise is not included.
 The receive frequency is 751 MHz, 31 MHz below the carrier. The following table
 gives the noise at the output, referred to the 100 Ω load, from the same CI run.
 
-@@NOISE_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 782 MHz (dBm/Hz)
+     - At 751 MHz (dBm/Hz)
+     - At 751 MHz (dBc/Hz)
+   * - tt
+     - −146.0
+     - −145.8
+     - −139.8
+   * - ss_m40C_1v08
+     - −148.1
+     - −148.0
+     - −142.0
+   * - sf_85C_1v08
+     - −146.2
+     - −146.0
+     - −140.0
+   * - ff_85C_1v32
+     - −144.5
+     - −144.3
+     - −138.3
+   * - ff_m40C_1v32
+     - −146.2
+     - −146.1
+     - −140.1
+
+The dBc/Hz figures are against the −6 dBm wanted line. The specification
+sets no noise limit. The master's thesis "System-level analysis of a
+direct-digital RF modulator for LTE transmitters", section 2.4, gives about
+−160 dBc/Hz as a typical I/Q modulator's noise floor in the receive band,
+20 dB below this estimate, so in the handset the duplexer's transmit-to-receive
+isolation has to make up the difference.
 
 8 33 % against 50 % LO
 ======================
@@ -399,10 +594,51 @@ which the power amplifier's third-order term would turn into CIM3. The
 following table gives the model's CIM3 at tt through an amplifier of stated
 IIP3, with −6 dBm at its input, on the parameters of the same CI run.
 
-@@PA_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier IIP3
+     - CIM3, 33 %
+     - CIM3, 50 %
+     - CIM3 margin
+     - 3fLO − fBB, 33 %
+     - 3fLO − fBB, 50 %
+   * - +0 dBm
+     - −48.0 dBc
+     - −32.3 dBc
+     - 15.7 dB
+     - −38.7 dBc
+     - −26.5 dBc
+   * - +5 dBm
+     - −59.5 dBc
+     - −43.4 dBc
+     - 16.1 dB
+     - −38.6 dBc
+     - −23.7 dBc
+   * - +10 dBm
+     - −67.2 dBc
+     - −51.9 dBc
+     - 15.3 dB
+     - −38.5 dBc
+     - −23.1 dBc
+   * - +15 dBm
+     - −69.7 dBc
+     - −57.8 dBc
+     - 11.9 dB
+     - −38.5 dBc
+     - −23.0 dBc
+   * - +20 dBm
+     - −70.1 dBc
+     - −60.9 dBc
+     - 9.2 dB
+     - −38.5 dBc
+     - −22.9 dBc
 
 With +5 dBm of amplifier IIP3 the 50 % LO misses −50 dBc, while the 33 % LO
-meets it by 9.5 dB. The design note "33 % against 50 % LO" gives both runs in
+meets it by 9.5 dB. At sf_85C_1v08, the worst corner of the CIM3 row, the
+model gives 1.7 dB of margin without an amplifier and 12.3 dB with +5 dBm of
+IIP3 (−56.7 against −44.4 dBc); at ss_m40C_1v08 it gives none without an
+amplifier and 16.2 dB with +5 dBm (−60.0 against −43.8 dBc). The design note "33 % against 50 % LO" gives both runs in
 full.
 
 9 Crossings of the ranges
@@ -461,4 +697,8 @@ simulated as schematics with estimated wire loads. The noise figures are
 estimates. The model's image rejection and LO feedthrough per mismatch sample
 do not track the imbalance bench's samples of the same number, and only their
 worst cases are compared. The model's gain stands up to 0.5 dB under the tone
-bench's, at tt and at sf_85C_1v08.
+bench's, at tt and at sf_85C_1v08, and its CIM3 stands 2.6 to 12.6 dB above
+the tone bench's, being compared with the transistors at tt alone (section
+5). The receive-band noise estimate of about −140 dBc/Hz and the 16QAM ACLR
+of −44.0 dB at sf_85C_1v08 hold no row of the specification, and both are
+short of typical modulator targets (sections 6 and 7).

@@ -210,7 +210,8 @@ that now covers it.
      - Solver settings checked against a reference run, one redundant step
        removed, and fewer transistors in the LO generator.
      - CI CPU time in the README. The comparison with the reference run is in
-       doc/solver_settings.md.
+       the design note "Solver settings of
+       the tone and imbalance benches".
 
 3 Review with the behavioural model
 ===================================
@@ -218,7 +219,7 @@ that now covers it.
 The behavioural model was compared with the whole circuit on transistors at
 tt, run at every corner and on eight mismatch samples, and the 50 % LO was run
 on the extracted core (`make duty50`). Figures come from the CI run of commit
-5f6a0f9 unless a row names another run. The table gives each fault or case
+c8778c9 unless a row names another run. The table gives each fault or case
 found there and what covers it.
 
 .. list-table::
@@ -233,7 +234,8 @@ found there and what covers it.
    * - F10
      - The tone and imbalance benches started with path I's gm drain
        discharged, and the kick of the first handovers moved vcm by 0.1 V
-       for about 200 ns. The first baseband period read a CIM3 of -59 dBc and
+       for about 200 ns (single runs of the imbalance bench at tt, Design
+       failures, 6.2). The first baseband period read a CIM3 of -59 dBc and
        an LO feedthrough of -45 dBc, against -73 and -71 dBc once settled.
      - Serious
      - The ring starts with slot 0 asserted, so both paths conduct from the
@@ -252,12 +254,14 @@ found there and what covers it.
      - model_cim3 row at tt, and model_cim3_corners at every corner.
    * - M2
      - On the 100 Ω load the 33 % LO buys only 4.1 dB of CIM3 over a 50 % LO
-       at tt (bench pulses, extracted core), although it lowers 3fLO - fBB by
+       at tt (make duty50 on the files of commit df60779, bench pulses,
+       extracted core), although it lowers 3fLO - fBB by
        32 dB. The margin lies in the power amplifier, whose third-order term
        turns 3fLO - fBB into CIM3.
      - Moderate
      - None in the circuit. The model carries the comparison through an
-       amplifier of stated IIP3 (doc/duty50.md, section 4). With +5 dBm of
+       amplifier of stated IIP3 (design note "33 % against 50 % LO", section
+       4). With +5 dBm of
        IIP3 the 50 % LO gives -43 dBc and misses the specification's -50 dBc,
        while the 33 % LO gives -60 dBc.
      - make duty50, and the model's amplifier table.
@@ -268,7 +272,9 @@ found there and what covers it.
        better, do not show it.
      - Moderate
      - None. The specification has no ACLR row, and the figure is on the
-       datasheet for the amplifier's budget.
+       datasheet for the amplifier's budget. With 16QAM it misses the 45 dB
+       that the same thesis, section 2.4, gives as a typical modulator's
+       target by up to 1.0 dB at sf_85C_1v08 and ff_85C_1v32.
      - Model bench LTE-20 at every corner.
    * - M4
      - The output noise 31 MHz below the carrier (751 MHz, the receive band)
@@ -276,7 +282,10 @@ found there and what covers it.
        No transistor bench measures noise.
      - Moderate
      - None. The specification sets no noise limit. The estimate is on the
-       datasheet.
+       datasheet, 20 dB above the -160 dBc/Hz that the master's thesis
+       "System-level analysis of a direct-digital RF modulator for LTE
+       transmitters", section 2.4, gives as a typical modulator's floor, so
+       the duplexer's isolation has to make up the difference.
      - Model bench noise figures at every corner.
    * - M5
      - The model's image rejection and LO feedthrough on the block decks'
@@ -288,3 +297,17 @@ found there and what covers it.
      - None yet. The model's worst samples (45.8 dB, -41.2 dBc) and the
        transistors' (41.9 dB, -37.8 dBc) both meet the specification.
      - model_irr and model_loft rows, and the irr and loft rows.
+   * - M6
+     - The model's CIM3 at -6 dBm stands above the tone bench's at every
+       corner, by 2.6 to 6.5 dB and by 12.6 dB at ff_85C_1v32 (-71.4 against
+       -84.0 dBc). At tt the model bench's own transistor step at -6.62 dBm
+       reads -73.9 dBc, 2.7 dB above the tone bench's -76.6 dBc at -6 dBm,
+       which is interpolated between steps at -7.6 and -4.6 dBm and carries
+       the tone bench's 3.5 dB solver tolerance below -65 dBc.
+     - Moderate
+     - None yet. The model is compared with the transistors at tt alone, as
+       the model_cim3 row asks, and is the pessimistic one at every corner,
+       so the datasheet gives its worst figure (-64.5 dBc at sf_85C_1v08) as
+       a bound beside the tone bench's. A transistor step at each corner
+       would tell the two apart.
+     - model_cim3 row at tt, model_cim3_corners and cim3 rows at every corner.

@@ -31,9 +31,9 @@ extraction.
 ## 1 Results
 
 All figures are from the sign-off run of CI (`.ci/run`, which runs `make
-check`) on a clean clone of commit 5f6a0f9. The mixer core is the extracted
+check`) on a clean clone of commit c8778c9. The mixer core is the extracted
 layout with its fingers merged, and the LO generator, driver and bias are
-schematics. That run took @@WALL@@ minutes on 8 cores and @@CPU@@ CPU-minutes (user and
+schematics. That run took 35 minutes on 8 cores and 185 CPU-minutes (user and
 system time of the children from `times`), against a budget of 200. The
 datasheet (doc/datasheet.rst) gives the same figures by row, with the model's.
 
@@ -102,8 +102,10 @@ benches/model_lo.sp): the transconductors' transfer under switching, each
 path's steering from the core's short-circuit output current, the LO
 crossings, the load and driver responses, the driver's compression and the
 output noise from .noise. At tt it also runs the whole circuit on transistors
-for one step near -6 dBm, and its CIM3 there is -72.1 dBc against -73.9 dBc on
-transistors, 1.8 dB apart (limit 3 dB). Its figures at every corner, its
+for one step near -6 dBm, and in the CI run of commit c8778c9 its CIM3 there
+is -72.1 dBc against -73.9 dBc on transistors (extracted core), 1.8 dB apart
+(limit 3 dB). Its worst CIM3 at -6 dBm over the corners is -64.5 dBc at
+sf_85C_1v08. Its figures at every corner, its
 LTE-20 ACLR and EVM and its noise estimate are in the datasheet
 (doc/datasheet.rst), and every figure that it prints says that it comes from
 the model. `make duty50` compares the 33 % LO with a 50 % LO on the extracted

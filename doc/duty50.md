@@ -77,7 +77,7 @@ of the handovers that it replaces, no gaps and no dump current.
 
 The following table gives the model's figures at tt with -6 dBm at the
 amplifier input, on the parameters of the model bench in the CI run of commit
-5f6a0f9 (`python3 -m upmixer.model model_parameters.json --pa 0,5,10,15,20`).
+c8778c9 (`python3 -m upmixer.model model_parameters.json --pa 0,5,10,15,20`).
 
 | Amplifier IIP3 (dBm) | CIM3, 33 % (dBc) | CIM3, 50 % (dBc) | CIM3 margin (dB) | 3fLO - fBB, 33 % (dBc) | 3fLO - fBB, 50 % (dBc) |
 |---|---|---|---|---|---|
@@ -95,3 +95,19 @@ by 6.6 dB while the 33 % LO meets it by 9.5 dB. With 0 dBm both miss. The
 product's 3fLO - fBB of about -38.5 dBc, against the -52.9 dBc of bench pulses at tt,
 is what limits the 33 % LO there, and the open rows core_dump_rout and
 lo3_stretch name its causes.
+
+The same command on the parameters of the same CI run at sf_85C_1v08, the
+worst corner of the CIM3 row, and at ss_m40C_1v08, where the model gives the
+50 % LO 1.0 dB less CIM3 than the 33 % LO on the 100 Ω load, gives the
+following CIM3 figures.
+
+| Corner | No amplifier, 33 % | No amplifier, 50 % | +5 dBm IIP3, 33 % | +5 dBm IIP3, 50 % | +10 dBm IIP3, 33 % | +10 dBm IIP3, 50 % |
+|---|---|---|---|---|---|---|
+| tt | -70.1 | -62.7 | -59.5 | -43.4 | -67.2 | -51.9 |
+| ss_m40C_1v08 | -68.0 | -69.0 | -60.0 | -43.8 | -67.5 | -53.2 |
+| sf_85C_1v08 | -64.5 | -62.8 | -56.7 | -44.4 | -64.2 | -52.8 |
+
+Through an amplifier of +10 dBm IIP3 or less the 33 % LO gains 11 dB or more
+of CIM3 at all three corners, and with +5 dBm the 50 % LO misses -50 dBc at
+each of them while the 33 % LO meets it by 6.7 dB or more. Without an amplifier
+the margin is 1.7 dB at sf_85C_1v08 and none at ss_m40C_1v08.
