@@ -54,15 +54,8 @@ def run_figures(path):
     except spectrum.RecordError as error:
         print(f"duty50: {error}", file=sys.stderr)
         return 1
-    for index, step in enumerate(steps):
-        print(f"* step {index}: input {step['input'] * 1e3:7.2f} mV, output "
-              f"{spectrum.dbm(step['wanted']):7.2f} dBm, gain {spectrum.gain_db(step):6.2f} dB")
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"duty50: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    spectrum.print_steps(steps)
+    return spectrum.print_figures("duty50", values)
 
 
 # ----------------------------------------------------------------------------

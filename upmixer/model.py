@@ -672,12 +672,7 @@ def main(argv=None):
         return 0
     print(f"* figures at {plan.LEVEL_DBM} dBm output, input {step['input_v'] * 1e3:.2f} mV")
     print(f"* {noise['note']}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.print_figures("model", figures)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,6 @@ image, LO feedthrough and LTE-20 figures.
 
 import csv
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -475,12 +474,7 @@ def main(argv=None):
 
     for note in notes:
         print(f"* {note}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model_bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.print_figures("model_bench", figures)
 
 
 if __name__ == "__main__":

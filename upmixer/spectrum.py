@@ -4,6 +4,7 @@
 """Line amplitudes over whole baseband periods, and the figures the benches print."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -158,3 +159,23 @@ def compression_point(steps, reference, limit=plan.COMPRESSION_DB):
     if points[0][1] >= limit:
         return None, False
     return points[-1][0], True
+
+
+# ----------------------------------------------------------------------------
+# Printing
+# ----------------------------------------------------------------------------
+
+def print_steps(steps):
+    for index, step in enumerate(steps):
+        print(f"* step {index}: input {step['input'] * 1e3:7.2f} mV, output "
+              f"{dbm(step['wanted']):7.2f} dBm, gain {gain_db(step):6.2f} dB")
+
+
+def print_figures(tool, figures):
+    """Print each figure as 'name = value'; 1 and nothing more at the first that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -6,7 +6,6 @@
 Usage: python3 -m upmixer.tone_post tone|imbalance [record]
 """
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -75,17 +74,10 @@ def main(argv=None):
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     figures, notes = (tone_figures if bench == "tone" else imbalance_figures)(steps)
-    for index, step in enumerate(steps):
-        print(f"* step {index}: input {step['input'] * 1e3:7.2f} mV, output "
-              f"{spectrum.dbm(step['wanted']):7.2f} dBm, gain {spectrum.gain_db(step):6.2f} dB")
+    spectrum.print_steps(steps)
     for note in notes:
         print(f"* {note}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"{bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.print_figures(bench, figures)
 
 
 if __name__ == "__main__":
