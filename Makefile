@@ -21,22 +21,33 @@ sizes: deps
 	$(PYTHON) -m upmixer.sizing_bias
 	$(PYTHON) -m upmixer.sizing_driver
 
+# drawn and merged core, built once for the benches
+# gds and extracted rebuild every time, as a fault's build needs; the benches
+# only need the merged netlist to exist and to follow the layout's sources.
+CORE_MERGED  := build/extracted/mixer_core_merged.spice
+CORE_SOURCES := layout/mixer_core.py layout/pcell.py layout/merge_fingers.py \
+                circuits/mixer_core.sp circuits/gm.sp circuits/quad.sp
+
+$(CORE_MERGED): $(CORE_SOURCES)
+	$(MAKE) extracted
+
 # one bench at the typical corner
-tone imbalance startup lo core driver: deps
+tone imbalance startup lo driver: deps $(CORE_MERGED)
 	$(SIGNOFF) sim signoff/upconverter.toml $@ --corner tt
 
+core: deps $(CORE_MERGED)
+	$(SIGNOFF) sim signoff/mixer_core.toml core --corner tt
+
 # tone bench at tt with reltol 1e-4 and a 2 ps step, against CI's settings
-tone-reference: deps
+tone-reference: deps $(CORE_MERGED)
 	$(SIGNOFF) sim signoff/upconverter.toml tone --corner tt --at reference=1 --out build/tone_reference
 
 # block benches at the crossings of the specification's ranges, outside CI
-crossings: deps
+crossings: deps $(CORE_MERGED)
 	$(SIGNOFF) sim benches/crossings.toml lo core driver startup --corner $(CROSSINGS) --out build/crossings
 
 # 33 % against 50 % LO on the extracted core, outside CI
-# The bench needs make extracted to have been run once.
-duty50: deps
-	@test -f build/extracted/mixer_core_merged.spice || { echo "duty50: no extracted core, run make extracted first" >&2; exit 1; }
+duty50: deps $(CORE_MERGED)
 	$(SIGNOFF) sim benches/duty50.toml duty50 --corner tt,ff_m40C_1v32 --at duty=33,50 -j 2 --out build/duty50
 	$(PYTHON) -m upmixer.duty50_post --summary build/duty50 tt,ff_m40C_1v32 build/duty50/summary.md
 
