@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
-* balun.inc  balun and amplifier input on rf_p and rf_n
+* balun.inc  pads, balun and amplifier input on rf_p and rf_n
 * ----------------------------------------------------------------------------
+
+.include "pad.inc"
 
 * 400 nH centre-tapped primary, 100 nH secondary, Q 20 at 782 MHz
 * Two 101 nH halves at k = 0.98 make the 400 nH primary.

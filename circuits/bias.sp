@@ -10,9 +10,14 @@
 
 * XM1 is the driver input device at its own length and current density, so
 * the driver's gm follows 1/R of XR1 and not the mobility.
-XM1  ngate ngate vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ half a driver finger, 21 uA/um at 25 uA
-XM2  pgate ngate sref  vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ K = 4 units
-XR1  sref  vss   vss   rppd w=1u l=14.6u                   $ sets gm of XM1 to 1/R
+* XM1 and XM2 sit under cascodes from vgate. At 0.13 um their drain voltage
+* moves the current, and uncascoded XM2's VDS followed the supply from 0.41 to
+* 0.61 V, which moved gm by 14 % between 1.08 and 1.32 V.
+XM1  d1    ngate vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ half a driver finger, 21 uA/um at 25 uA
+XM2  d2    ngate sref  vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ K = 4 units
+XM20 ngate vgate d1    vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ cascode, drain of XM1 near the driver input's VDS
+XM21 pgate vgate d2    vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ same as XM20
+XR1  sref  vss   vss   rppd w=1u l=14.1u                   $ sets gm of XM1 to 1/R, the driver at 8.3 mA at tt
 XM3  ngate pgate vdd   vdd sg13_lv_pmos w=10u  l=1u ng=2   $ long channel for mirror accuracy
 XM4  pgate pgate vdd   vdd sg13_lv_pmos w=10u  l=1u ng=2   $ same as XM3
 

@@ -17,14 +17,14 @@ XM1 c_p   g_p   s_p vss sg13_lv_nmos w=384u l=0.13u ng=160  $ 8 mA, 21 uA/um as 
 XM2 c_n   g_n   s_n vss sg13_lv_nmos w=384u l=0.13u ng=160  $ same as XM1
 
 * degeneration between the split tails
-XR3 s_p   s_n   vss rppd w=100u l=0.4u                      $ about 2 ohm, the gain follows the reference
+XR3 s_p   s_n   vss rppd w=250u l=0.5u                      $ 0.8 ohm at the kit's shortest rppd, for the gain lost to the pads
 
 * tail sinks
 XM3 s_p   nbias vss vss sg13_lv_nmos w=1280u l=0.25u ng=160 $ 160 x the replica in bias, gm/ID about 14
 XM4 s_n   nbias vss vss sg13_lv_nmos w=1280u l=0.25u ng=160 $ same as XM3
 
 * cascodes
-XM5 rf_p  vdd   c_p vss sg13_lv_nmos w=1152u l=0.13u ng=160 $ low VGS leaves VDS for the input pair
-XM6 rf_n  vdd   c_n vss sg13_lv_nmos w=1152u l=0.13u ng=160 $ same as XM5
+XM5 rf_p  vdd   c_p vss sg13_lv_nmos w=960u  l=0.13u ng=160 $ less drain capacitance beside the pads, input VDS - VDSAT 0.09 V at sf_85C_1v08
+XM6 rf_n  vdd   c_n vss sg13_lv_nmos w=960u  l=0.13u ng=160 $ same as XM5
 
 .ends out_driver

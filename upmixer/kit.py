@@ -45,10 +45,12 @@ def header(corner_name, mismatch=False):
     suffix = "_mismatch" if mismatch else ""
     res = {"typ": "typ", "bcs": "bcs", "wcs": "wcs"}[corner.get("res", "typ")]
     cap = corner.get("cap", "typ")
+    diodes = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
         f".lib {models}/cornerRES.lib res_{res}{suffix}",
         f".lib {models}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {models}/cornerDIO.lib dio_{diodes}",
         f".param vdd={corner['vdd']}",
         f".temp {corner['temp']}",
         ".option method=gear reltol=1e-4",

@@ -8,8 +8,9 @@ Usage: python3 -m upmixer.sizing_driver
 
 import re
 import sys
+from pathlib import Path
 
-from upmixer import gmid, kit
+from upmixer import decks, gmid, kit
 from upmixer.sizing_bias import device, microns
 
 DRIVER = kit.ROOT / "circuits" / "out_driver.sp"
@@ -58,10 +59,19 @@ def bench(corner, degeneration_um=None):
     folder = kit.ROOT / "build" / "sizing" / f"driver_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "out_driver.sp").write_text(driver)
-    text = BENCH.read_text().split("\n", 1)[1]
-    text = text.replace('.include "../circuits/out_driver.sp"', f'.include "{folder}/out_driver.sp"')
-    text = text.replace('.include "../circuits/', f'.include "{kit.ROOT}/circuits/')
-    return kit.run(text, corner, folder)
+
+    # The bench's includes are expanded here, since the run folder has no
+    # copies of the files that they name.
+    lines = []
+    for line in BENCH.read_text().splitlines()[1:]:
+        match = decks.INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+        elif Path(match.group(1)).name == "out_driver.sp":
+            lines.append(f'.include "{folder}/out_driver.sp"')
+        else:
+            lines += decks.inline(BENCH.parent / match.group(1))
+    return kit.run("\n".join(lines), corner, folder)
 
 
 def trim_degeneration():
