@@ -38,6 +38,14 @@ Cw_mix_n in_n 0 12f
 
 * balun and amplifier input
 .include "balun.inc"
+
+* ESD probe
+* A copy of the vdd diode, held at a drain's peak after the +5 dBm run, gives
+* the conduction current at the peak. The diodes' [id] in a transient also
+* carries their junction's displacement current.
+.param probe_set = 0
+Vesd_probe esd_probe 0 dc {probe_set}
+Xesd_probe vdd esd_probe 0 diodevdd_2kv
 Cw_rf_p rf_p 0 20f
 Cw_rf_n rf_n 0 20f
 
@@ -54,6 +62,11 @@ let tail_sat_v = @n.xdrv.xm3.nsg13_lv_nmos[vds] - @n.xdrv.xm3.nsg13_lv_nmos[vdss
 let casc_sat_v = @n.xdrv.xm5.nsg13_lv_nmos[vds] - @n.xdrv.xm5.nsg13_lv_nmos[vdss]
 print tail_ma supply_ma tap_ma vgate_v nbias_v vcm_v in_sat_v tail_sat_v casc_sat_v
 
+* ESD diode leakage at the operating point, worst of the four
+let esd_dc_pa = 1e12*max(abs(@d.xesd_vdd_p.diodevdd_2kv[id]), abs(@d.xesd_vdd_n.diodevdd_2kv[id]))
+let esd_dc_pa = max(esd_dc_pa, 1e12*max(abs(@d.xesd_vss_p.diodevss_2kv[id]), abs(@d.xesd_vss_n.diodevss_2kv[id])))
+print esd_dc_pa
+
 ac lin 1 782e6 782e6
 let gain_db     = vdb(out_p, out_n) - vdb(xdrv.g_p, xdrv.g_n)
 let input_db    = vdb(out_p, out_n) - vdb(in_p, in_n)
@@ -69,6 +82,8 @@ print gain_db input_db coupling_db cin_ff rin_ohm
 * voltages are taken over the last ten.
 let target = sqrt(2*100*10^(0.2)*1e-3)
 let source_amp = target/mag(v(out_p) - v(out_n))
+let source_top = source_amp*10^(0.15)
+set top_amp = $&source_top
 alterparam amp_set = $&source_amp
 reset
 save v(out_p) v(out_n) v(rf_p) v(rf_n)
@@ -101,6 +116,25 @@ if vecmax(v(rf_n)) > max_drain_v
 end
 let min_drain_v = vecmin(v(rf_p))
 print swing_dbm max_vds_v max_vgs_v max_drain_v min_drain_v
+
+* ESD diodes at the +5 dBm drive
+* The source is set 3 dB above the +2 dBm one, as the tone bench's top step
+* is. The drains' peaks above vdd forward-bias the vdd diodes.
+alterparam amp_set = $top_amp
+reset
+save v(out_p) v(out_n) v(rf_p) v(rf_n)
+tran 5p $&tstop $&tstart 2p
+let output = v(out_p) - v(out_n)
+let top_dbm = 10*log10((vecmax(output) - vecmin(output))^2/8/100*1e3)
+let top_drain_v = max(vecmax(v(rf_p)), vecmax(v(rf_n)))
+let top_min_drain_v = min(vecmin(v(rf_p)), vecmin(v(rf_n)))
+print top_dbm top_drain_v top_min_drain_v
+set peak = $&top_drain_v
+alterparam probe_set = $peak
+reset
+op
+let esd_peak_ua = -1e6*i(vesd_probe)
+print esd_peak_ua
 .endc
 
 .end

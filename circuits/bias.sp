@@ -17,7 +17,7 @@ XM1  d1    ngate vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ half a driver fing
 XM2  d2    ngate sref  vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ K = 4 units
 XM20 ngate vgate d1    vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ cascode, drain of XM1 near the driver input's VDS
 XM21 pgate vgate d2    vss sg13_lv_nmos w=4.8u l=0.13u ng=4 $ same as XM20
-XR1  sref  vss   vss   rppd w=1u l=14.1u                   $ sets gm of XM1 to 1/R, the driver at 8.3 mA at tt
+XR1  sref  vss   vss   rppd w=1u l=14.2u                   $ sets gm of XM1 to 1/R, 25 uA at tt
 XM3  ngate pgate vdd   vdd sg13_lv_pmos w=10u  l=1u ng=2   $ long channel for mirror accuracy
 XM4  pgate pgate vdd   vdd sg13_lv_pmos w=10u  l=1u ng=2   $ same as XM3
 

@@ -80,19 +80,27 @@ def opened_loop(corner, resistor_length_um=None):
 
     A test current feeds the XM1 diode. XM3's drain is held at ngate, as in the
     closed loop, and the loop closes where XM3 returns the test current.
+    The cascodes' gate line is fed twice the test current, as XM10 feeds it at
+    the crossing. Fed from pgate through XM10, the opened loop also has a
+    solution with no current, and the sweep found it at sf_85C_1v08.
     """
-    cards = {name: device(BIAS, name) for name in ("XM1", "XM2", "XR1", "XM3", "XM4")}
+    names = ("XM1", "XM2", "XM20", "XM21", "XR1", "XM3", "XM4", "XM11", "XR23")
+    cards = {name: device(BIAS, name) for name in names}
     if resistor_length_um is not None:
         cards["XR1"][2]["l"] = f"{resistor_length_um:.3f}u"
     _, probe_model, probe_parameters = device(STARTUP, "XMprobe_fast")
+
+    def as_built(name):
+        nodes, model, parameters = cards[name]
+        return card(name, ["0" if node == "vss" else node for node in nodes], model, parameters)
+
     body = "\n".join([
         "Vdd vdd 0 dc {vdd}",
-        "Itest vdd ngate dc 10u",
-        card("XM1", ["ngate", "ngate", "0", "0"], *cards["XM1"][1:]),
-        card("XM2", ["pgate", "ngate", "sref", "0"], *cards["XM2"][1:]),
-        card("XR1", ["sref", "0", "0"], *cards["XR1"][1:]),
+        "Itest vdd test dc 10u",
+        "Vtest test ngate dc 0",
+        "Fgate vdd vgate Vtest 2",
+        *(as_built(name) for name in names if name != "XM3"),
         card("XM3", ["return", "pgate", "vdd", "vdd"], *cards["XM3"][1:]),
-        card("XM4", ["pgate", "pgate", "vdd", "vdd"], *cards["XM4"][1:]),
         "Ehold return_in 0 ngate 0 1",
         "Vreturn return_in return dc 0",
         card("XMprobe", ["probe", "pgate", "vdd", "vdd"], probe_model, probe_parameters),
