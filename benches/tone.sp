@@ -9,7 +9,7 @@
 * amplitude steps
 * Step 0 is 100 mVpp differential a path. The others give linear outputs of
 * -7, -4, -1, +2 and +5 dBm at the typical corner's gain.
-.param gain_tt = 2.85   $ 9.1 dB, tt chain with the pads and ESD diodes, extracted core
+.param gain_tt = 2.82   $ 9.0 dB, tone bench at tt with the pads, extracted core
 .param settle  = 30n
 .param guard   = 10n
 .param ramp    = 1n
