@@ -20,6 +20,7 @@ sizes: deps
 	$(PYTHON) -m upmixer.sizing_lo
 	$(PYTHON) -m upmixer.sizing_bias
 	$(PYTHON) -m upmixer.sizing_driver
+	$(PYTHON) -m upmixer.pad_capacitance
 
 # one bench at the typical corner
 tone imbalance startup lo core driver: deps

@@ -20,9 +20,10 @@ BENCH = kit.ROOT / "benches" / "driver.sp"
 TAIL_A = 8e-3
 INPUT_GM_ID, INPUT_LENGTH_UM = 10.0, 0.13
 TAIL_GM_ID, TAIL_LENGTH_UM = 14.0, 0.25
-CASCODE_GM_ID, CASCODE_LENGTH_UM = 13.8, 0.13
+CASCODE_GM_ID, CASCODE_LENGTH_UM = 13.1, 0.13
 FINGERS = 160
-GAIN_TT_DB = 17.2
+GAIN_TT_DB = 17.4
+RPPD_SHORTEST_UM = 0.5
 GAIN_SLOW_HOT_DB = 15.0
 INPUT_VDS_V, TAIL_VDS_V, CASCODE_VSB_V = 0.37, 0.29, 0.66
 
@@ -75,8 +76,14 @@ def bench(corner, degeneration_um=None):
 
 
 def trim_degeneration():
-    """Bisects the length of XR3 for the typical gain; gain falls as it grows."""
-    low, high = 0.2, 4.0
+    """Bisects the length of XR3 for the typical gain; gain falls as it grows.
+
+    With the pads on the outputs the target is above what the kit's shortest
+    rppd gives, so the trim stops there.
+    """
+    low, high = RPPD_SHORTEST_UM, 4.0
+    if bench("tt", low)["gain_db"] <= GAIN_TT_DB:
+        return low
     for _ in range(10):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if bench("tt", middle)["gain_db"] > GAIN_TT_DB else (low, middle)

@@ -24,9 +24,11 @@ inputs come from a self-starting ring of six latches and only have to hold
 still around the select edges. A loop in the bias block holds the drop across
 a replica's rsil degeneration at vdd/9, so the core current is a voltage over
 rsil and the load drop is vdd/6 by the rsil ratio. The driver is biased from a
-reference device of its own length and current density. The mixer core is
-drawn common-centroid by layout/mixer_core.py and simulated from its
-extraction.
+reference device of its own length and current density, cascoded so that its
+gm does not follow the supply. Every bench that drives rf_p and rf_n loads
+each with its bond pad (90 fF) and the kit's 2 kV ESD diodes to vdd and vss
+(benches/pad.inc). The mixer core is drawn common-centroid by
+layout/mixer_core.py and simulated from its extraction.
 
 ## 1 Results
 

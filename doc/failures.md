@@ -52,6 +52,31 @@ start-up off with ngate at 0.39 V, against the running core's 0.66 V. XM6 is
 now weak (1 um by 4 um) and XM7 is 8 um wide. The startup bench gives 0.15 to
 0.61 us over the five corners (schematic).
 
+### 1.7 Reference gm moved with the supply
+
+At tt the reference device's gm was 7.3 % low at 1.08 V and 6.4 % high at
+1.32 V (0.232, 0.250 and 0.267 mS), and the driver's gain followed it. XM2's
+drain sits at pgate, so its VDS went from 0.41 to 0.61 V with the supply while
+XM1's stayed at 0.60 V, and at L = 0.13 um the drain voltage moves the
+current. XM1 and XM2 now sit under cascodes whose gates are on vgate, which
+holds gm within -2.6 % and +2.0 % over the same supplies. A first try
+cascoded XM2 alone. It left -4.5 % and +3.7 %, and gm at ss_m40C_1v08 fell to
+0.141 mS from 0.202 mS. Both were driver bench runs with the core's rsil
+loads as the source (schematic, uncommitted tree of branch wt-pad).
+
+### 1.8 Start-up bench read a stale reference current
+
+After the cascodes of 1.7 went in, the startup bench gave 5 us (never
+settles) at ss_m40C_1v08, although both copies settled to 19.64 uA within
+2 us of the ramps. The stored reference current of that corner was still the
+uncascoded core's 16.92 uA. The opened loop in upmixer/sizing_bias.py had no
+cascodes, and with them added its sweep at sf_85C_1v08 found the loop's
+zero-current solution, in which pgate holds XM10 off and with it the
+cascodes' gate line. The opened loop now feeds the gate line twice the test
+current, as XM10 does at the crossing, and the reference currents were
+written again. The startup bench then gave 0.19 to 0.92 us over the five
+corners (schematic).
+
 ## 2 Output driver
 
 ### 2.1 Coupling loss of 1.66 dB
@@ -64,6 +89,34 @@ capacitance lost 1.66 dB. The capacitors were raised to 7 pF, for 0.88 to
 
 The cascode dropped too much VGS under the input pair. The cascode was widened
 from 576 um to 864 um, which gives 0.081 V.
+
+### 2.3 Gain lost to the pads
+
+The bond pads and ESD diodes on rf_p and rf_n (benches/pad.inc) took 0.39 to
+0.41 dB off the driver bench's gain at every corner (schematic), so the chain
+would have stood near 6.0 dB at sf_85C_1v08. The driver's cascodes were
+narrowed from 1152 um to 960 um for less drain capacitance beside the pads,
+XR3 went to 0.8 ohm at the kit's shortest rppd, and the reference got its
+cascodes (1.7).
+
+### 2.4 Narrower input devices against the input pole
+
+The core's rsil loads and the driver's input of 650 to 720 fF form a pole
+that costs 1.65 dB at sf_85C_1v08, where rsil is hot and at its worst case,
+and 0.67 dB at ff_m40C_1v32. Input devices of 320 and 288 um (160 fingers,
+with the bias replicas scaled to them) cut that loss at sf_85C_1v08 to 1.31
+and 1.14 dB. The constant-gm reference holds gm, though, so the driver
+current at tt rose from 16.8 mA to 18.4 and 19.4 mA, over the power budget.
+Held at 16.8 mA, the 320 um devices would lose about 0.4 dB of gm (a
+square-law estimate, not run), more than the 0.23 to 0.34 dB that the pole
+gives back. The devices stay at 384 um (driver bench with the core's rsil
+loads as the source, schematic, uncommitted tree of branch wt-pad).
+
+### 2.5 Coupling capacitors above the cell's limit
+
+Coupling capacitors of 82 um by 82 um (10 pF) gained 0.15 to 0.26 dB in the
+same runs, but the kit's cap_cmim cell holds at most 8 pF. They stay at 68 um
+(7 pF).
 
 ## 3 Mixer core
 
