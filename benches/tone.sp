@@ -9,7 +9,7 @@
 * amplitude steps
 * Step 0 is 100 mVpp differential a path. The others give linear outputs of
 * -7, -4, -1, +2 and +5 dBm at the typical corner's gain.
-.param gain_tt = 2.82   $ 9.0 dB, tone bench at tt with the pads, extracted core
+.param gain_tt = 2.95   $ 9.4 dB, tone bench at tt with the pads, extracted core
 .param settle  = 30n
 .param guard   = 10n
 .param ramp    = 1n
@@ -46,7 +46,7 @@ Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+ramp} {a1} {t2} {a1} {t2+ramp} {a2} {t3s} {a
 save v(amp) v(out_p) v(out_n) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) i(Vdd)
 + @n.xdut.xcore.xgmi.xm1.nsg13_lv_nmos[vsat] @n.xdut.xcore.xgmi.xm2.nsg13_lv_nmos[vsat]
 + @n.xdut.xcore.xgmq.xm1.nsg13_lv_nmos[vsat] @n.xdut.xcore.xgmq.xm2.nsg13_lv_nmos[vsat]
-+ v(rf_p) v(rf_n) v(xdut.xdrv.c_p) v(xdut.xdrv.c_n) v(xdut.xdrv.s_p) v(xdut.xdrv.s_n)
++ v(rf_p) v(rf_n) v(xdut.xdrv.c_p) v(xdut.xdrv.c_n) v(xdut.xdrv.tail)
 + v(xdut.xdrv.g_p) v(xdut.xdrv.g_n)
 option reltol=$&run_reltol
 tran 5p $&stop 0 $&run_step
@@ -73,8 +73,8 @@ echo "vds_margin_v = $&vds_margin_v"
 let vds_cascode = max(v(rf_p) - v(xdut.xdrv.c_p), v(rf_n) - v(xdut.xdrv.c_n))
 let vdg_cascode = max(v(rf_p) - vdd, v(rf_n) - vdd)
 let vgs_cascode = max(vdd - v(xdut.xdrv.c_p), vdd - v(xdut.xdrv.c_n))
-let vds_input   = max(v(xdut.xdrv.c_p) - v(xdut.xdrv.s_p), v(xdut.xdrv.c_n) - v(xdut.xdrv.s_n))
-let vgs_input   = max(v(xdut.xdrv.g_p) - v(xdut.xdrv.s_p), v(xdut.xdrv.g_n) - v(xdut.xdrv.s_n))
+let vds_input   = max(v(xdut.xdrv.c_p), v(xdut.xdrv.c_n)) - v(xdut.xdrv.tail)
+let vgs_input   = max(v(xdut.xdrv.g_p), v(xdut.xdrv.g_n)) - v(xdut.xdrv.tail)
 let vmax_v = max(vecmax(vds_cascode), vecmax(vdg_cascode))
 let vmax_v = max(vmax_v, max(vecmax(vgs_cascode), vecmax(vds_input)))
 let vmax_v = max(vmax_v, max(vecmax(vgs_input), vdd))

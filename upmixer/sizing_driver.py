@@ -1,14 +1,12 @@
 # ----------------------------------------------------------------------------
 # sizing_driver.py  output driver sizes from gm/ID tables and the bench
 # ----------------------------------------------------------------------------
-"""Derives the output driver's sizes and trims its degeneration for the gain.
+"""Derives the output driver's sizes and runs the driver bench at every corner.
 
 Usage: python3 -m upmixer.sizing_driver
 """
 
-import re
 import sys
-from pathlib import Path
 
 from upmixer import decks, gmid, kit
 from upmixer.sizing_bias import device, microns
@@ -22,8 +20,6 @@ INPUT_GM_ID, INPUT_LENGTH_UM = 10.0, 0.13
 TAIL_GM_ID, TAIL_LENGTH_UM = 14.0, 0.25
 CASCODE_GM_ID, CASCODE_LENGTH_UM = 13.1, 0.13
 FINGERS = 160
-GAIN_TT_DB = 17.4
-RPPD_SHORTEST_UM = 0.5
 GAIN_SLOW_HOT_DB = 15.0
 INPUT_VDS_V, TAIL_VDS_V, CASCODE_VSB_V = 0.37, 0.29, 0.66
 
@@ -53,49 +49,18 @@ def widths():
 # Bench runs
 # ----------------------------------------------------------------------------
 
-def bench(corner, degeneration_um=None):
-    driver = DRIVER.read_text()
-    if degeneration_um is not None:
-        driver = re.sub(r"(?m)^(XR3 .* l=)\S+", rf"\g<1>{degeneration_um:.3f}u", driver)
-    folder = kit.ROOT / "build" / "sizing" / f"driver_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "out_driver.sp").write_text(driver)
-
+def bench(corner):
     # The bench's includes are expanded here, since the run folder has no
     # copies of the files that they name.
     lines = []
     for line in BENCH.read_text().splitlines()[1:]:
         match = decks.INCLUDE.match(line)
-        if not match:
-            lines.append(line)
-        elif Path(match.group(1)).name == "out_driver.sp":
-            lines.append(f'.include "{folder}/out_driver.sp"')
-        else:
-            lines += decks.inline(BENCH.parent / match.group(1))
-    return kit.run("\n".join(lines), corner, folder)
-
-
-def trim_degeneration():
-    """Bisects the length of XR3 for the typical gain; gain falls as it grows.
-
-    With the pads on the outputs the target is above what the kit's shortest
-    rppd gives, so the trim stops there.
-    """
-    low, high = RPPD_SHORTEST_UM, 4.0
-    if bench("tt", low)["gain_db"] <= GAIN_TT_DB:
-        return low
-    for _ in range(10):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if bench("tt", middle)["gain_db"] > GAIN_TT_DB else (low, middle)
-    return 0.5 * (low + high)
+        lines += decks.inline(BENCH.parent / match.group(1)) if match else [line]
+    return kit.run("\n".join(lines), corner, kit.ROOT / "build" / "sizing" / f"driver_{corner}")
 
 
 def main():
     widths()
-    length_um = trim_degeneration()
-    _, _, found = device(DRIVER, "XR3")
-    print(f"XR3 degeneration rppd w = {found['w']}, l = {length_um:.2f} um for {GAIN_TT_DB} dB at tt; "
-          f"out_driver.sp has l = {found['l']}")
 
     print(f"{'corner':14s} {'gain dB':>8s} {'coupling dB':>12s} {'Cin fF':>7s} {'tail mA':>8s} "
           f"{'input sat V':>12s} {'tail sat V':>11s}")
