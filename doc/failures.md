@@ -97,7 +97,7 @@ The bond pads and ESD diodes on rf_p and rf_n (benches/pad.inc) took 0.39 to
 would have stood near 6.0 dB at sf_85C_1v08. The driver's cascodes were
 narrowed from 1152 um to 960 um for less drain capacitance beside the pads,
 XR3 went to 0.8 ohm at the kit's shortest rppd, and the reference got its
-cascodes (1.7).
+cascodes (1.7). XR3 was later removed (2.6).
 
 ### 2.4 Narrower input devices against the input pole
 
@@ -115,8 +115,33 @@ loads as the source, schematic, uncommitted tree of branch wt-pad).
 ### 2.5 Coupling capacitors above the cell's limit
 
 Coupling capacitors of 82 um by 82 um (10 pF) gained 0.15 to 0.26 dB in the
-same runs, but the kit's cap_cmim cell holds at most 8 pF. They stay at 68 um
-(7 pF).
+same runs, but the kit's cap_cmim cell holds at most 8 pF. Each capacitor is
+now two cells of 57 um by 57 um (9.8 pF a side, 2.6).
+
+### 2.6 Gain spread of 4.9 dB over the corners
+
+With the pads, the tone bench gave 8.98, 8.84, 6.57, 9.36 and 11.43 dB at tt,
+ss_m40C_1v08, sf_85C_1v08, ff_85C_1v32 and ff_m40C_1v32 (extracted core,
+commit 7efdd21), against a centre of 8 dB. The driver from the core's rsil
+loads gave 15.39, 15.05, 13.58, 15.95 and 17.23 dB of it, so the driver holds
+3.7 dB of the spread and the core 1.2 dB. The constant-gm reference makes gm
+follow 1/R of its rppd, which is 10.9 % high at sf_85C_1v08 and 10.5 % low at
+ff_m40C_1v32, and the input pole on the hot rsil adds 1.0 dB between the two.
+With gain taken as following 1/R, a flat 8 dB would need a reference
+resistance about 16 % below its tt value at sf_85C_1v08 and 19 % above it at
+ff_m40C_1v32. The kit's rppd, rhigh and rsil all move the other way at those
+two corners (rhigh +9 % and -13 %, rsil +34 % and -32 %, operating points of
+one resistor of each at the five corners), so no mix of them narrows the
+spread. This was worked out from those resistances and no mixed reference was
+simulated.
+
+The spread was left, and the bottom was raised at the same supply current.
+The tails now share one source node in place of the 0.8 ohm XR3, and each
+coupling capacitor is two cells. The driver from the rsil loads then gave
+15.82, 15.47, 13.93, 16.40 and 17.76 dB (schematic, uncommitted tree of
+branch wt-pad), and the tone bench 9.40, 9.24, 6.92, 9.80 and 11.94 dB
+(extracted core, commit 9056faa) at 37.94 mW at tt. The gain row is met at
+every corner, but 8 dB at every corner is not, and the spread is 5.0 dB.
 
 ## 3 Mixer core
 
