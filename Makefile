@@ -20,6 +20,7 @@ sizes: deps
 	$(PYTHON) -m upmixer.sizing_lo
 	$(PYTHON) -m upmixer.sizing_bias
 	$(PYTHON) -m upmixer.sizing_driver
+	$(PYTHON) -m upmixer.pad_capacitance
 
 # drawn and merged core, built once for the benches
 # gds and extracted rebuild every time, as a fault's build needs; the benches

@@ -1,15 +1,14 @@
 # ----------------------------------------------------------------------------
 # sizing_driver.py  output driver sizes from gm/ID tables and the bench
 # ----------------------------------------------------------------------------
-"""Derives the output driver's sizes and trims its degeneration for the gain.
+"""Derives the output driver's sizes and runs the driver bench at every corner.
 
 Usage: python3 -m upmixer.sizing_driver
 """
 
-import re
 import sys
 
-from upmixer import gmid, kit
+from upmixer import decks, gmid, kit
 from upmixer.sizing_bias import device, microns
 
 DRIVER = kit.ROOT / "circuits" / "out_driver.sp"
@@ -19,9 +18,8 @@ BENCH = kit.ROOT / "benches" / "driver.sp"
 TAIL_A = 8e-3
 INPUT_GM_ID, INPUT_LENGTH_UM = 10.0, 0.13
 TAIL_GM_ID, TAIL_LENGTH_UM = 14.0, 0.25
-CASCODE_GM_ID, CASCODE_LENGTH_UM = 13.8, 0.13
+CASCODE_GM_ID, CASCODE_LENGTH_UM = 13.1, 0.13
 FINGERS = 160
-GAIN_TT_DB = 17.2
 GAIN_SLOW_HOT_DB = 15.0
 INPUT_VDS_V, TAIL_VDS_V, CASCODE_VSB_V = 0.37, 0.29, 0.66
 
@@ -51,34 +49,18 @@ def widths():
 # Bench runs
 # ----------------------------------------------------------------------------
 
-def bench(corner, degeneration_um=None):
-    driver = DRIVER.read_text()
-    if degeneration_um is not None:
-        driver = re.sub(r"(?m)^(XR3 .* l=)\S+", rf"\g<1>{degeneration_um:.3f}u", driver)
-    folder = kit.ROOT / "build" / "sizing" / f"driver_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "out_driver.sp").write_text(driver)
-    text = BENCH.read_text().split("\n", 1)[1]
-    text = text.replace('.include "../circuits/out_driver.sp"', f'.include "{folder}/out_driver.sp"')
-    text = text.replace('.include "../circuits/', f'.include "{kit.ROOT}/circuits/')
-    return kit.run(text, corner, folder)
-
-
-def trim_degeneration():
-    """Bisects the length of XR3 for the typical gain; gain falls as it grows."""
-    low, high = 0.2, 4.0
-    for _ in range(10):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if bench("tt", middle)["gain_db"] > GAIN_TT_DB else (low, middle)
-    return 0.5 * (low + high)
+def bench(corner):
+    # The bench's includes are expanded here, since the run folder has no
+    # copies of the files that they name.
+    lines = []
+    for line in BENCH.read_text().splitlines()[1:]:
+        match = decks.INCLUDE.match(line)
+        lines += decks.inline(BENCH.parent / match.group(1)) if match else [line]
+    return kit.run("\n".join(lines), corner, kit.ROOT / "build" / "sizing" / f"driver_{corner}")
 
 
 def main():
     widths()
-    length_um = trim_degeneration()
-    _, _, found = device(DRIVER, "XR3")
-    print(f"XR3 degeneration rppd w = {found['w']}, l = {length_um:.2f} um for {GAIN_TT_DB} dB at tt; "
-          f"out_driver.sp has l = {found['l']}")
 
     print(f"{'corner':14s} {'gain dB':>8s} {'coupling dB':>12s} {'Cin fF':>7s} {'tail mA':>8s} "
           f"{'input sat V':>12s} {'tail sat V':>11s}")
