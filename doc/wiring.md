@@ -1,0 +1,74 @@
+# Mixer core wiring
+
+## 1 Design
+
+The capacitance-only extraction that the long benches simulate shows neither
+IR drop nor RC delay, so the core's wiring is sized by hand for its DC currents
+and LO edges and shown once on signoff's own extraction with resistance. The
+core draws about 3 mA from vdd through the two loads and returns it to vss
+through the four degenerations. Each LO line drives about 135 µm² of gate,
+two switches or four dump halves.
+
+The wiring is held to the following rows at every corner.
+
+| Row | Figure | Limit |
+|---|---|---|
+| wiring_supply_drop | Largest drop on vdd or vss at any device terminal, against its port | 5 mV |
+| wiring_source_spread | Spread of the device terminals on one transconductor device's source net, degeneration included | 5 mV |
+| wiring_unit_spread | Spread of the unit currents within one transconductor, against their mean | 0.5 % |
+| wiring_iq_current | Mean unit current of path I against path Q | 0.5 % |
+| wiring_tap_skew | Skew between the gate taps of one LO line | 1 ps |
+| wiring_handover_skew | Skew between the two lines of a handover, at taps on one transconductor drain | 1 ps |
+
+## 2 Testbench
+
+The wiring bench (benches/wiring.sp, configuration signoff/mixer_core_rc.toml)
+simulates the core as Magic extracts it with resistance (`parasitics = "rc"`),
+finger by finger, with the bias block's vcm on all four baseband inputs and
+ideal sources on vdd and the LO ports. The extraction is written under the
+run's own folder (build/signoff/mixer_core_rc/netlists), never under
+build/extracted, where `make extracted` keeps the merged capacitance-only
+netlist, so the two can run in either order.
+
+The operating point has lo_ip and lo_qn high. A transient then makes two
+handovers on both paths, 100 ps apart, with 30 ps ramps at the ports: lo_ip
+and lo_qn fall while gap_i and gap_q rise, then the gaps fall while lo_in and
+lo_qp rise. upmixer/wiring_post.py reads the netlist and both raw files.
+
+- Magic gives each gate strap one terminal node. The fingers on one gate node
+  are one transconductor unit, and on a quad gate node that node is the tap.
+- A unit's current is the current that leaves its source terminals into the
+  wiring resistors.
+- A tap's delay is taken at the middle of the port's swing, against the port's
+  own crossing. A handover's skew is the worst difference between the taps of
+  its two lines on the same transconductor drain at that edge.
+
+A run takes about 2.3 minutes of one core, of which Magic's extraction with
+resistance is about 1 minute.
+
+## 3 Drawn core before the redraw
+
+The layout of commit 329fac1 was run with `signoff sim
+signoff/mixer_core_rc.toml wiring --corner CORNER` (extracted layout with
+resistance, uncommitted tree of branch wt-core holding this bench). The
+following table gives its figures. Every row fails at every corner run.
+
+| Figure | tt | ff_85C_1v32 | ss_m40C_1v08 |
+|---|---|---|---|
+| vdd drop (mV) | 88.8 | 98.5 | 85.0 |
+| vss drop (mV) | 2.5 | 2.8 | 2.4 |
+| Source spread, path I (mV) | 20.3 | 22.6 | 19.2 |
+| Source spread, path Q (mV) | 15.0 | 16.7 | 14.3 |
+| Unit current spread, path I (%) | 33.6 | 31.7 | 38.9 |
+| Unit current spread, path Q (%) | 16.6 | 15.6 | 19.2 |
+| I against Q current (%) | 2.2 | 2.2 | 2.4 |
+| Tap skew, worst line (ps) | 6.2 (gap_i) | 6.5 (gap_i) | 5.9 (gap_i) |
+| Handover skew (ps) | 7.2 | 8.1 | 6.5 |
+| Latest tap (ps) | 11.0 (lo_qn) | 12.0 (lo_qn) | 10.2 (lo_qn) |
+
+The loads' supply ends hang on one 0.8 µm Metal4 track fed from its left end.
+Each transconductor device's four units reach their one degeneration along a
+shared 0.8 µm Metal4 source track, so the far units run at a higher source
+voltage and up to a third less current, and the far columns differ between
+I and Q. Each LO line is one 0.8 µm Metal4 track fed from its left end, and
+gap_i's two columns at the two ends of the quad arrays lie 6 ps apart.
