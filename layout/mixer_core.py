@@ -15,8 +15,10 @@ import gdstk
 # ----------------------------------------------------------------------------
 
 # Transistors carry their total width and gate count as in the schematic.
-# Each transconductor device is split into units of equal gates, and each
-# degeneration into an odd number of equal series segments.
+# Each transconductor device is split into units of equal gates. Its
+# degeneration is split alike into one resistor a unit, of the device's
+# length and 1/units of its width, each drawn as an odd number of equal series
+# segments. LVS merges the parallel resistors back into the schematic's one.
 #            w (um)  l (um)  ng   units
 GM      = (1136.0, 0.5,    284, 4)
 SWITCH  = (45.0,   1.5,    12,  1)
@@ -41,33 +43,30 @@ QN = ("bbq_n", "sq_n", "dq_n")
 GM_UPPER = [IP, QP, IN, QN, QN, IN, QP, IP]
 GM_LOWER = [QN, IN, QP, IP, IP, QP, IN, QN]
 
-# Quad rows, (kind, gate, source, drain). The columns pair up about the
-# centre, so every drain and source net has its devices centred on the array:
-# each load takes two switches and two dumps in each row. The Q quad takes
-# lo_qn as its p phase, as in the schematic.
-QUAD_LOWER = [
-    ("dump", "gap_i", "di_p", "out_p"), ("switch", "lo_ip", "di_p", "out_p"),
-    ("switch", "lo_qp", "dq_p", "out_n"), ("dump", "gap_q", "dq_p", "out_n"),
-    ("dump", "gap_q", "dq_n", "out_n"), ("switch", "lo_qn", "dq_n", "out_n"),
-    ("switch", "lo_in", "di_n", "out_p"), ("dump", "gap_i", "di_n", "out_p"),
+# Quad columns by position from the centre, in column pitches. Each LO line
+# owns one column, one switch or two dump halves in each row, so its taps sit
+# one above the other and the line is fed between them. The positions of each
+# path's three lines sum to zero, so every drain and output net has its
+# centroid at the array centre, and each drain net has half its gate in each
+# row. The Q quad takes lo_qn as its p phase, as in the schematic.
+#             position  lower row (mirrored)                                        upper row
+QUAD_COLUMNS = [
+    (-3, [("dump", "gap_i", "di_p", "out_n"), ("dump", "gap_i", "di_n", "out_n")],
+         [("dump", "gap_i", "di_p", "out_p"), ("dump", "gap_i", "di_n", "out_p")]),
+    (-2, [("switch", "lo_qp", "dq_p", "out_n")], [("switch", "lo_qp", "dq_n", "out_p")]),
+    (-1, [("switch", "lo_qn", "dq_n", "out_n")], [("switch", "lo_qn", "dq_p", "out_p")]),
+    (1,  [("switch", "lo_ip", "di_p", "out_p")], [("switch", "lo_ip", "di_n", "out_n")]),
+    (2,  [("switch", "lo_in", "di_n", "out_p")], [("switch", "lo_in", "di_p", "out_n")]),
+    (3,  [("dump", "gap_q", "dq_n", "out_p"), ("dump", "gap_q", "dq_p", "out_p")],
+         [("dump", "gap_q", "dq_n", "out_n"), ("dump", "gap_q", "dq_p", "out_n")]),
 ]
-QUAD_UPPER = [
-    ("dump", "gap_i", "di_n", "out_n"), ("switch", "lo_ip", "di_n", "out_n"),
-    ("switch", "lo_qp", "dq_n", "out_p"), ("dump", "gap_q", "dq_n", "out_p"),
-    ("dump", "gap_q", "dq_p", "out_p"), ("switch", "lo_qn", "dq_p", "out_p"),
-    ("switch", "lo_in", "di_p", "out_n"), ("dump", "gap_i", "di_p", "out_n"),
-]
-
-# Degeneration resistors sit in alternate gaps of the lower transconductor row
-DEGEN_NETS = ["si_p", "sq_p", "sq_n", "si_n"]
-DEGEN_GAPS = [1, 3, 5, 7]
 
 # Track order of each channel, bottom up. In the middle and output channels a
-# vss shield lies on each side of every track, so the four drains, the six LO
-# lines and the two outputs each see the same neighbours.
+# vss shield lies on each side of every track, so the four drains and the two
+# outputs each see the same neighbours.
 SHARED_TRACKS = ["si_p", "sq_p", "bbi_p", "bbq_p", "bbq_n", "bbi_n", "sq_n", "si_n"]
 DRAIN_TRACKS = ["di_p", "dq_p", "dq_n", "di_n"]
-PHASE_TRACKS = ["lo_ip", "lo_qp", "lo_in", "lo_qn", "gap_i", "gap_q"]
+LO_LINES = ["lo_ip", "lo_in", "lo_qp", "lo_qn", "gap_i", "gap_q"]
 OUT_TRACKS = ["out_p", "out_n"]
 
 PORTS = ["bbi_p", "bbi_n", "bbq_p", "bbq_n", "lo_ip", "lo_in", "lo_qp", "lo_qn",
@@ -78,15 +77,18 @@ PORTS = ["bbi_p", "bbi_n", "bbq_p", "bbq_n", "lo_ip", "lo_in", "lo_qp", "lo_qn",
 # ----------------------------------------------------------------------------
 
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-PIN = {1: (8, 2), 4: (50, 2)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "tm1": (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN = {1: (8, 2), 4: (50, 2), 5: (67, 2), "tm1": (126, 2)}
 
 VIA_SIZE = 0.19
 VIA_SPACE = 0.29
 VIA_ENCLOSURE = 0.05
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
+TOPVIA_SIZE = 0.42
+TOPVIA_SPACE = 0.42
+TOPVIA_ENCLOSURE = 0.1
 
 UNIT_GAP = 2.0        # Activ to Activ between units, wide enough for a stub
 STUB = 0.8            # Metal3 stub width
@@ -100,6 +102,17 @@ SEGMENT_GAP = 1.5     # between resistor segments
 LOAD_GAP = 6.0        # between the inner ends of the two loads
 LOAD_REACH = 2.0      # load end to the far side of its pad
 EDGE = 1.5            # guard ring to the first jumper
+
+# Wiring that carries DC or drives the LO. Vias are 9 ohm a cut on Metal1 to
+# Metal5 and 2.2 ohm on TopVia1, so every path counts its cuts.
+SUPPLY_GAP = 2.0      # TopMetal1 between the vss strap below and the vdd strap above
+STRAP_MAX = 28.0      # TopMetal1 strip, under the 30 um that needs slits
+SPINE = 10.0          # TopMetal1 spine joining a strap's strips at each end, under the pin
+LOAD_PAD = 10.0       # load supply end, about 100 cuts a level, 1.5 mA in under 1 mV
+FOOT_PAD = 1.6        # degeneration foot to the vss strap, 9 cuts a level, 0.19 mA in under 1 mV
+BRANCH = 2.0          # Metal3 unit source to its own degeneration, 0.19 mA, under 0.3 mV and equal for every unit
+ROOT = 4.0            # LO pin stack over both gate straps, 64 cuts a level, clear of the crossing stubs
+DRAIN_JUMPERS = (64.0, 122.0, 186.4)   # centre to each group of inner drain jumpers, clear of the stubs
 
 GATE_STRAP = (-0.64, -0.18)       # poly, below the fingers
 GATE_METAL1 = (-0.54, -0.28)
@@ -221,11 +234,12 @@ class Row:
         widths = [self.dummy.width] * 2 + [device.width for device, _ in self.units]
         return sum(widths) + UNIT_GAP * (len(widths) - 1)
 
-    def draw(self, x):
+    def draw(self, x, lefts=None):
+        """Side by side from x, or at the given left edges, dummies included."""
         self.places = []
         sequence = [(self.dummy, None)] + self.units + [(self.dummy, None)]
-        for device, nets in sequence:
-            x = snap(x)
+        for index, (device, nets) in enumerate(sequence):
+            x = snap(lefts[index] if lefts else x)
             origin = snap(x - device.x0)
             top.add(gdstk.Reference(device.cell, (origin, self.y), x_reflection=self.mirrored))
             if nets is None:
@@ -263,7 +277,7 @@ class Row:
 
     def wire(self, device, origin, nets):
         gate_net, source_net, drain_net = nets
-        self.gate_strap(device, origin, True)
+        gate_left, gate_right = self.gate_strap(device, origin, True)
         source, drain = self.strap_spans(device)
         x0, x1 = origin + device.x0, origin + device.x1
         for index, strip in enumerate(device.strips):
@@ -279,7 +293,7 @@ class Row:
         source_y = sorted((self.ty(source[0]), self.ty(source[1])))
         drain_y = sorted((self.ty(drain[0]), self.ty(drain[1])))
         return {"x0": x0, "x1": x1, "gate": (gate_net, gate_y), "source": (source_net, source_y),
-                "drain": (drain_net, drain_y)}
+                "drain": (drain_net, drain_y), "gate_x": (gate_left, gate_right)}
 
     def tie(self, device, origin):
         """Dummy: gate, source and drain all on the guard ring."""
@@ -287,6 +301,29 @@ class Row:
         self.box(METAL[1], origin + device.x0, device.height - 0.3, origin + device.x1, device.height + 0.1)
         self.ties.append((left, right, GATE_METAL1))
         self.ties.append((origin + device.x0, origin + device.x1, (device.height - 0.3, device.height + 0.1)))
+
+
+def branch(x, width, from_y, to_y, middle=None):
+    """Metal3 from one Metal2 span to another, with vias at both, optionally narrower between them."""
+    half = width / 2
+    if middle is None:
+        rect(METAL[3], x - half, min(from_y[0], to_y[0]), x + half, max(from_y[1], to_y[1]))
+    else:
+        low, high = sorted((tuple(from_y), tuple(to_y)))
+        rect(METAL[3], x - half, low[0], x + half, low[1])
+        rect(METAL[3], x - middle / 2, low[1], x + middle / 2, high[0])
+        rect(METAL[3], x - half, high[0], x + half, high[1])
+    vias(2, x - half, from_y[0], x + half, from_y[1])
+    vias(2, x - half, to_y[0], x + half, to_y[1])
+
+
+def to_top(x0, y0, x1, y1):
+    """Pads from Metal1 to Metal5 over a box, with full via arrays, and TopVia1 up to a TopMetal1 strap."""
+    for metal in range(1, 6):
+        rect(METAL[metal], x0, y0, x1, y1)
+    for metal in range(1, 5):
+        vias(metal, x0, y0, x1, y1)
+    cut_array(VIA[5], x0, y0, x1, y1, TOPVIA_SIZE, TOPVIA_SPACE, TOPVIA_ENCLOSURE)
 
 
 def stub(x, from_y, to_y):
@@ -318,14 +355,18 @@ def main(out):
     quad_dummy = Transistor(mos(folder, "quad_dummy", SWITCH[0] / SWITCH[2] * DUMMY_GATES, SWITCH[1], DUMMY_GATES))
     if DEGEN[2] % 2 == 0 or LOAD[2] != 1:
         sys.exit("a degeneration needs an odd number of segments, and a load one")
+    degen_width = DEGEN[0] / gm_units
     degen_length = snap(DEGEN[1] / DEGEN[2])
-    degen = pcell(folder, "degen", "rsil", {"w": f"{DEGEN[0]:g}u", "l": f"{degen_length:g}u"})
+    degen = pcell(folder, "degen", "rsil", {"w": f"{degen_width:g}u", "l": f"{degen_length:g}u"})
     load = pcell(folder, "load", "rsil", {"w": f"{LOAD[0]:g}u", "l": f"{LOAD[1]:g}u"})
 
     # rows
     kinds = {"switch": switch, "dump": dump}
-    quad_lower, quad_upper = (Row([(kinds[kind], (gate, source, drain)) for kind, gate, source, drain in devices],
-                                  quad_dummy, 0, False) for devices in (QUAD_LOWER, QUAD_UPPER))
+    quad_rows = []
+    for side in (1, 2):
+        devices = [(kinds[kind], (gate, source, drain)) for column in QUAD_COLUMNS for kind, gate, source, drain in column[side]]
+        quad_rows.append(Row(devices, quad_dummy, 0, side == 1))
+    quad_lower, quad_upper = quad_rows
     upper = Row([(gm_unit, nets) for nets in GM_UPPER], gm_dummy, 0, False)
     lower = Row([(gm_unit, nets) for nets in GM_LOWER], gm_dummy, 0, True)
     rows = [lower, upper, quad_lower, quad_upper]
@@ -347,14 +388,16 @@ def main(out):
     upper.y = channel_top + CHANNEL_CLEAR - GATE_METAL2[0]
     channel_bottom = upper.extent()[1] + CHANNEL_CLEAR
     middle_order = []
-    for key in [(net, "gm") for net in DRAIN_TRACKS] + [(net, "quad") for net in DRAIN_TRACKS + PHASE_TRACKS]:
+    for key in [(net, "gm") for net in DRAIN_TRACKS] + [(net, "quad") for net in DRAIN_TRACKS]:
         middle_order += [("vss", len(middle_order)), key]
     middle_order.append(("vss", len(middle_order)))
     middle = {key: channel_bottom + TRACK / 2 + i * TRACK_PITCH for i, key in enumerate(middle_order)}
     channel_top = channel_bottom + (len(middle_order) - 1) * TRACK_PITCH + TRACK
     bars.append((channel_bottom + channel_top) / 2 - TAP / 2)
-    quad_lower.y = channel_top + CHANNEL_CLEAR - GATE_METAL2[0]
+    supply_split = channel_top + CHANNEL_CLEAR / 2
+    quad_lower.y = channel_top + CHANNEL_CLEAR + quad_lower.height + 0.18
     bars.append(quad_lower.extent()[1] + TAP_CLEAR)
+    root_y = bars[-1] + TAP / 2
     quad_upper.y = bars[-1] + TAP + TAP_CLEAR - GATE_METAL2[0]
     channel_bottom = quad_upper.extent()[1] + CHANNEL_CLEAR
     out_order = []
@@ -367,18 +410,39 @@ def main(out):
     load_y = snap(channel_top + TAP_CLEAR + 0.6)
     y = load_y + load_width + TAP_CLEAR
     bars.append(y)
-    vdd_y = y + TAP + CHANNEL_CLEAR + TRACK / 2
 
     # horizontal plan
-    span = max(row.length() for row in rows)
-    span = snap(max(span, 2 * (LOAD[1] + 2 * LOAD_REACH) + LOAD_GAP))
+    span = max(row.length() for row in rows[:2])
+    span = snap(max(span, 2 * (LOAD[1] + 2 * LOAD_REACH + LOAD_PAD) + LOAD_GAP))
     ring_x0 = 0.0
     inner_x0, inner_x1 = ring_x0 + TAP + TAP_CLEAR, ring_x0 + TAP + TAP_CLEAR + span
     ring_x1 = inner_x1 + TAP_CLEAR
+    centre = snap((inner_x0 + inner_x1) / 2)
     places = {}
-    for row in rows:
+    for row in rows[:2]:
         row.y = snap(row.y)
         places[id(row)] = row.draw((inner_x0 + inner_x1 - row.length()) / 2)
+
+    # quad columns, each a switch or two dump halves, about an empty centre column
+    slot = max(switch.width, 2 * dump.width + UNIT_GAP)
+    pitch = slot + UNIT_GAP
+    roots = []
+    for row, side in ((quad_lower, 1), (quad_upper, 2)):
+        row.y = snap(row.y)
+        lefts = [centre - 3 * pitch - slot / 2 - UNIT_GAP - quad_dummy.width]
+        for position, *devices in QUAD_COLUMNS:
+            middle_x = centre + position * pitch
+            column = devices[side - 1]
+            if len(column) == 1:
+                lefts.append(middle_x - kinds[column[0][0]].width / 2)
+            else:
+                lefts += [middle_x - UNIT_GAP / 2 - dump.width, middle_x + UNIT_GAP / 2]
+            if side == 1:
+                roots.append((column[0][1], snap(middle_x)))
+        lefts.append(centre + 3 * pitch + slot / 2 + UNIT_GAP)
+        places[id(row)] = row.draw(0, lefts)
+    quad_x0 = centre - 3 * pitch - slot / 2 - UNIT_GAP - quad_dummy.width
+    quad_x1 = centre + 3 * pitch + slot / 2 + UNIT_GAP + quad_dummy.width
 
     # guard ring ladder
     bars = [snap(bar) for bar in bars]
@@ -391,11 +455,10 @@ def main(out):
     for row in rows:
         for left, right, span_y in row.ties:
             low, high = sorted((row.ty(span_y[0]), row.ty(span_y[1])))
-            if left < (inner_x0 + inner_x1) / 2:
+            if left < centre:
                 rect(METAL[1], ring_x0, low, right, high)
             else:
                 rect(METAL[1], left, low, ring_x1 + TAP, high)
-    label(1, "vss", ring_x0 + TAP / 2, ring_y1 / 2, size=TAP)
 
     # transconductor stubs, lower row offset from the upper so no two meet
     for row, fractions in ((upper, (0.12, 0.37, 0.62)), (lower, (0.25, 0.50, 0.87))):
@@ -408,65 +471,91 @@ def main(out):
             net, span_y = place["drain"]
             stub(drain_x, span_y, track_span(middle[(net, "gm")]))
 
-    # quad stubs, each row's own places so no two meet
-    for row, fractions in ((quad_lower, (0.10, 0.25, 0.40)), (quad_upper, (0.55, 0.70, 0.85))):
+    # degeneration, one resistor a unit in the band below the rows
+    # Each unit's current goes down its own branch to its own resistor, so the
+    # shared source tracks carry no DC. Every branch has the same vias, and
+    # columns right of the centre are drawn mirrored. The lower row's branch is
+    # shorter, so its Metal3 is narrowed to the upper branch's resistance.
+    pad_y = (degen_pad - 0.4, degen_pad + 0.4)
+    lower_gap = places[id(lower)][0]["source"][1][0] - pad_y[1]
+    upper_gap = places[id(upper)][0]["source"][1][0] - pad_y[1]
+    for lower_place, upper_place in zip(places[id(lower)], places[id(upper)]):
+        width = lower_place["x1"] - lower_place["x0"]
+        mirrored = (lower_place["x0"] + lower_place["x1"]) / 2 > centre
+        for place, fraction, away in ((lower_place, 0.70, -1), (upper_place, 0.80, 1)):
+            if mirrored:
+                fraction, away = 1 - fraction, -away
+            x = snap(lower_place["x0"] + fraction * width)
+            resistor(degen, degen_width, degen_length, degen_y, x, away, bars[0])
+            rect(METAL[1], x - BRANCH / 2, pad_y[0], x + BRANCH / 2, pad_y[1])
+            rect(METAL[2], x - BRANCH / 2, pad_y[0], x + BRANCH / 2, pad_y[1])
+            vias(1, x - BRANCH / 2, pad_y[0], x + BRANCH / 2, pad_y[1])
+            narrow = snap(BRANCH * lower_gap / upper_gap) if place is lower_place else None
+            branch(x, BRANCH, pad_y, place["source"][1], narrow)
+    vss_strap = (bars[0] - 4.0, supply_split - SUPPLY_GAP / 2)
+
+    # quad stubs: sources down to the drain tracks, drains up to the outputs
+    for row, fractions in ((quad_lower, (0.15, 0.85)), (quad_upper, (0.35, 0.65))):
         for place in places[id(row)]:
             width = place["x1"] - place["x0"]
-            gate_x, source_x, drain_x = (snap(place["x0"] + f * width) for f in fractions)
-            net, span_y = place["gate"]
-            stub(gate_x, span_y, track_span(middle[(net, "quad")]))
+            source_x, drain_x = (snap(place["x0"] + f * width) for f in fractions)
             net, span_y = place["source"]
             stub(source_x, span_y, track_span(middle[(net, "quad")]))
             net, span_y = place["drain"]
             stub(drain_x, span_y, track_span(outs[(net, "quad")]))
 
-    # degeneration resistors below the gaps of the lower row, in series segments
-    lower_places = places[id(lower)]
-    width = DEGEN[0]
-    for net, gap in zip(DEGEN_NETS, DEGEN_GAPS):
-        x = snap(lower_places[gap - 1]["x1"] + UNIT_GAP / 2)
-        first = snap(x - width / 2)
-        segments = [first + index * (width + SEGMENT_GAP) for index in range(DEGEN[2])]
-        for index, x_left in enumerate(segments):
-            top.add(gdstk.Reference(degen, (x_left, degen_y)))
-            if index % 2 == 0 and index > 0:
-                rect(METAL[1], segments[index - 1] + 0.02, degen_y + degen_length + 0.07,
-                     x_left + width - 0.02, degen_y + degen_length + 0.73)
-            if index % 2 == 1:
-                rect(METAL[1], segments[index - 1] + 0.02, degen_y - 0.73, x_left + width - 0.02, degen_y - 0.07)
-        last = segments[-1]
-        rect(METAL[1], last + 0.02, bars[0], last + width - 0.02, degen_y - 0.07)
-        rect(METAL[1], first + 0.02, degen_y + degen_length + 0.07, first + width - 0.02, degen_pad + 0.4)
-        stack(1, 2, x, degen_pad)
-        stub(x, (degen_pad - 0.4, degen_pad + 0.4), track_span(shared[net]))
+    # LO feeds, one per column between its two gate straps, pin at the middle
+    # A column's two dump halves share one gate strap across their gap, so a
+    # gap line loads its feed as a phase line's switch does.
+    for row in (quad_lower, quad_upper):
+        for left, right in zip(places[id(row)], places[id(row)][1:]):
+            if left["gate"][0] == right["gate"][0]:
+                span_y = left["gate"][1]
+                rect(METAL[2], left["gate_x"][1], span_y[0], right["gate_x"][0], span_y[1])
+    for net, x in roots:
+        low = next(place for place in places[id(quad_lower)] if place["gate"][0] == net)["gate"][1]
+        high = next(place for place in places[id(quad_upper)] if place["gate"][0] == net)["gate"][1]
+        x0, x1 = x - ROOT / 2, x + ROOT / 2
+        y0, y1 = min(low[0], high[0]), max(low[1], high[1])
+        for metal in range(2, 6):
+            rect(METAL[metal], x0, y0, x1, y1)
+        for metal in range(2, 5):
+            vias(metal, x0, y0, x1, y1)
+        label(5, net, x, root_y)
 
     # loads, mirrored about the centre with their out ends inward
-    centre = (inner_x0 + inner_x1) / 2
+    # Each out end joins both tracks of its output right beside the load, and
+    # each supply end climbs to the vdd strap.
     for side, net in zip((-1, 1), OUT_TRACKS):
         inner = snap(centre + side * LOAD_GAP / 2)
         outer = snap(inner + side * LOAD[1])
         left, right = min(inner, outer), max(inner, outer)
         top.add(gdstk.Reference(load, (right, load_y), rotation=math.pi / 2))
-        for end, target in ((inner, outs[(net, "load")]), (outer, vdd_y)):
-            direction = -side if end == inner else side
-            x = snap(end + direction * (0.07 + LOAD_REACH - 0.4))
-            rect(METAL[1], end + direction * 0.07, load_y + 0.02, x + direction * 0.4, load_y + load_width - 0.02)
-            pad_y = load_y + load_width / 2
-            stack(1, 2, x, pad_y)
-            stub(x, (pad_y - 0.4, pad_y + 0.4), track_span(target))
+        x = snap(inner - side * (0.07 + LOAD_REACH - 0.4))
+        rect(METAL[1], inner - side * 0.07, load_y + 0.02, x - side * 0.4, load_y + load_width - 0.02)
+        middle_y = load_y + load_width / 2
+        stack(1, 2, x, middle_y)
+        stub(x, (middle_y - 0.4, middle_y + 0.4), track_span(outs[(net, "quad")]))
+        vias(3, x - STUB / 2, outs[(net, "load")] - TRACK / 2, x + STUB / 2, outs[(net, "load")] + TRACK / 2)
+        far = outer + side * (0.07 + LOAD_PAD)
+        rect(METAL[1], outer + side * 0.07, load_y + 0.02, far, load_y + load_width - 0.02)
+        to_top(min(outer + side * 0.27, far), load_y + 0.1, max(outer + side * 0.27, far), load_y + load_width - 0.1)
+    vdd_strap = (supply_split + SUPPLY_GAP / 2, load_y + 9.0)
+
+    # degeneration feet up to the vss strap
+    for x_foot in FEET:
+        to_top(x_foot - FOOT_PAD / 2, bars[0] + 0.05, x_foot + FOOT_PAD / 2, bars[0] + 0.05 + FOOT_PAD)
 
     # tracks, with jumpers at both ends joining the two groups of a net
-    # The LO and output tracks stop just past the quad rows to keep their capacitance down.
+    # The output tracks stop just past the quad rows to keep their capacitance down.
     track_x0 = ring_x0 - EDGE - 4 * JUMPER_PITCH
     track_x1 = ring_x1 + TAP + EDGE + 4 * JUMPER_PITCH
-    quad_x0 = (inner_x0 + inner_x1 - quad_lower.length()) / 2
-    quad_x1 = quad_x0 + quad_lower.length()
     out_x0 = quad_x0 - EDGE - len(OUT_TRACKS) * JUMPER_PITCH
     out_x1 = quad_x1 + EDGE + len(OUT_TRACKS) * JUMPER_PITCH
-    short = set(PHASE_TRACKS + OUT_TRACKS)
+    short = set(OUT_TRACKS)
     everything = [(net, y, track_x0, track_x1) for net, y in shared.items()] \
         + [(key[0], y, out_x0, out_x1) if key[0] in short else (key[0], y, track_x0, track_x1)
-           for key, y in list(middle.items()) + list(outs.items())] + [("vdd", vdd_y, track_x0, track_x1)]
+           for key, y in list(middle.items()) + list(outs.items())]
     for net, y, x0, x1 in everything:
         rect(METAL[4], x0, y - TRACK / 2, x1, y + TRACK / 2)
         if net == "vss":
@@ -483,8 +572,38 @@ def main(out):
                 vias(3, x - STUB / 2, low - TRACK / 2, x + STUB / 2, low + TRACK / 2)
                 vias(3, x - STUB / 2, high - TRACK / 2, x + STUB / 2, high + TRACK / 2)
 
+    # inner drain jumpers
+    # The quad sources sit near the centre and the transconductor units out to
+    # the row ends, so each drain pair of tracks is also joined just beside the
+    # quad array and in the gaps between units. Without them the DC current
+    # runs out to the end jumpers and back, and the inner units' drains sit
+    # 4.5 mV lower than the outer ones.
+    for index, net in enumerate(DRAIN_TRACKS):
+        low, high = middle[(net, "gm")], middle[(net, "quad")]
+        for side, offset in ((side, offset) for side in (-1, 1) for offset in DRAIN_JUMPERS):
+            x = snap(centre + side * (offset + index * JUMPER_PITCH))
+            rect(METAL[3], x - STUB / 2, low - TRACK / 2, x + STUB / 2, high + TRACK / 2)
+            vias(3, x - STUB / 2, low - TRACK / 2, x + STUB / 2, low + TRACK / 2)
+            vias(3, x - STUB / 2, high - TRACK / 2, x + STUB / 2, high + TRACK / 2)
+
+    # supply straps on TopMetal1, pinned at both ends
+    # Each strap covers its half of the core, because the extraction feeds it
+    # from one pin only and the feet along the vss strap must sit within a
+    # fraction of a millivolt of each other. TopMetal1 wider than 30 um needs
+    # slits, so each strap is a comb of strips joined by a spine at each end.
+    for net, (low, high) in (("vss", vss_strap), ("vdd", vdd_strap)):
+        count = math.ceil((high - low + SUPPLY_GAP) / (STRAP_MAX + SUPPLY_GAP))
+        width = (high - low - (count - 1) * SUPPLY_GAP) / count
+        for index in range(count):
+            bottom = low + index * (width + SUPPLY_GAP)
+            rect(METAL["tm1"], track_x0, snap(bottom), track_x1, snap(bottom + width))
+        for x in (track_x0, track_x1 - SPINE):
+            rect(METAL["tm1"], x, low, x + SPINE, high)
+        for x in (track_x0 + SPINE / 2, track_x1 - SPINE / 2):
+            label("tm1", net, x, (low + high) / 2, size=SPINE - 1.0)
+
     # port labels at the left ends of the tracks
-    labelled = {"vss"}
+    labelled = {"vss", "vdd", *LO_LINES}
     for net, y, x0, _ in everything:
         if net in PORTS and net not in labelled:
             label(4, net, x0 + 0.5, y)
@@ -495,6 +614,28 @@ def main(out):
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+FEET = []
+
+
+def resistor(cell, width, length, y, x, away, foot_y):
+    """Series segments from a head at x, stepping away from it; the last one's foot goes down to the guard bar."""
+    first = snap(x - width / 2)
+    segments = [snap(first + away * index * (width + SEGMENT_GAP)) for index in range(DEGEN[2])]
+    for index, x_left in enumerate(segments):
+        top.add(gdstk.Reference(cell, (x_left, y)))
+        if index == 0:
+            continue
+        low, high = min(segments[index - 1], x_left), max(segments[index - 1], x_left)
+        if index % 2 == 0:
+            rect(METAL[1], low + 0.02, y + length + 0.07, high + width - 0.02, y + length + 0.73)
+        else:
+            rect(METAL[1], low + 0.02, y - 0.73, high + width - 0.02, y - 0.07)
+    last = segments[-1]
+    rect(METAL[1], last + 0.02, foot_y, last + width - 0.02, y - 0.07)
+    rect(METAL[1], first + 0.02, y + length + 0.07, first + width - 0.02, y + length + 0.33 + 0.6 + 0.4)
+    FEET.append(snap(last + width / 2))
 
 
 def track_span(y):
