@@ -474,15 +474,17 @@ def main(out):
     # degeneration, one resistor a unit in the band below the rows
     # Each unit's current goes down its own branch to its own resistor, so the
     # shared source tracks carry no DC. Every branch has the same vias, and
-    # columns right of the centre are drawn mirrored. The lower row's branch is
-    # shorter, so its Metal3 is narrowed to the upper branch's resistance.
+    # columns right of the centre are drawn mirrored. Both branches join their
+    # source straps at the same distance from the unit's middle, so the fingers
+    # of every unit sit at the same mean source voltage. The lower row's branch
+    # is shorter, so its Metal3 is narrowed to the upper branch's resistance.
     pad_y = (degen_pad - 0.4, degen_pad + 0.4)
     lower_gap = places[id(lower)][0]["source"][1][0] - pad_y[1]
     upper_gap = places[id(upper)][0]["source"][1][0] - pad_y[1]
     for lower_place, upper_place in zip(places[id(lower)], places[id(upper)]):
         width = lower_place["x1"] - lower_place["x0"]
         mirrored = (lower_place["x0"] + lower_place["x1"]) / 2 > centre
-        for place, fraction, away in ((lower_place, 0.70, -1), (upper_place, 0.80, 1)):
+        for place, fraction, away in ((lower_place, 0.70, -1), (upper_place, 0.30, 1)):
             if mirrored:
                 fraction, away = 1 - fraction, -away
             x = snap(lower_place["x0"] + fraction * width)
