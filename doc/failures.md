@@ -364,6 +364,39 @@ operating point (CI run of commit 31af311), although the schematic core had
 solved in all eight. The imbalance bench now starts vcm at its tt level by a
 nodeset.
 
+### 7.7 Drawn core wiring on the extraction with resistance
+
+The core of commit 329fac1 missed every wiring row at tt (wiring bench,
+extracted with resistance): 88.8 mV vdd drop, 20.3 mV source spread, 33.6 %
+unit current spread and 7.2 ps handover skew. The loads hung on one Metal4
+track fed from one end, each device's units shared one degeneration along a
+0.8 um source track, and each LO line was one Metal4 track fed from its left
+end. The wiring was redrawn as in the wiring document's section 4.
+
+### 7.8 First redraw of the core wiring
+
+The first redraw (LO stack 1.2 um, load supply pads 3.6 um, 10 um TopMetal1
+straps, drain tracks joined at the row ends only) read 5.6 mV vdd drop, 0.62 %
+unit spread and 2.4 ps handover skew at tt (wiring bench, build/wiring_v1).
+A falling gate crosses mid-swing later than a rising one, because the switch
+is on above it, so the handover skew grows with the feed resistance. The LO
+stacks were widened to 4 um over both gate straps (8 ohm to 1 ohm a tap), the
+load pads to 10 um, the straps to cover the core, and the drain tracks joined
+beside the quad array, which gave 3.9 mV, 0.52 % and 0.53 ps (build/wiring_v2_tt).
+
+### 7.9 TopMetal1 slits
+
+Straps over half the core failed the deck's Slt.c.TM1 rule (30 um without
+slits). Each strap is now a comb of strips under 28 um joined at the ends.
+
+### 7.10 Unit current spread at 0.52 %
+
+After 7.8 the Q units still spread by 0.52 % at tt. Their drains sat 1.8 mV
+apart along the drain tracks, and the two rows' branches joined their source
+straps 0.2 and 0.3 of a unit from its middle, which set 0.1 mV apart on the
+units' mean source. Drain jumpers were added in the gaps between units and
+both branches now join 0.2 from the middle (build/wiring_v4_tt, 0.42 %).
+
 ## 8 Behavioural model
 
 Figures in this section come from single runs of the model bench at tt

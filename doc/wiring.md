@@ -72,3 +72,39 @@ shared 0.8 µm Metal4 source track, so the far units run at a higher source
 voltage and up to a third less current, and the far columns differ between
 I and Q. Each LO line is one 0.8 µm Metal4 track fed from its left end, and
 gap_i's two columns at the two ends of the quad arrays lie 6 ps apart.
+
+## 4 Redrawn core
+
+The redraw keeps the common-centroid placement of the rows and changes only
+the wiring, as follows.
+
+- Each transconductor device's degeneration is drawn as one rsil a unit, of
+  the device's length and a quarter of its width, so each unit's current goes
+  down its own Metal3 branch to its own resistor and the shared source tracks
+  carry no DC. LVS merges the four resistors back into the schematic's one,
+  so circuits/gm.sp and the device names in the benches are unchanged. Both
+  rows' branches join their source straps 0.2 of a unit from its middle, and
+  the shorter lower branch is narrowed to the upper branch's resistance.
+- The resistors of the columns right of the centre are drawn mirrored.
+- vdd and vss are TopMetal1 straps over their halves of the core, each a comb
+  of strips under 30 um (the width above which the deck asks for slits),
+  joined and pinned at both ends. The loads' supply ends and the
+  degenerations' feet climb to them through full via arrays.
+- Each load's out end joins both tracks of its output right beside the load.
+- Each LO line owns one column of the quad array, one switch or two dump
+  halves in each row, and is fed by a Metal2 to Metal5 stack that covers both
+  gate straps of its column and carries the pin. Every line is fed alike.
+- Each pair of drain tracks is joined beside the quad array and in the gaps
+  between transconductor units as well as at the row ends.
+
+Note that the unit resistors are 1 um wide, so the rsil model's width
+offset (0.01 um) gives the four in parallel about 0.7 % less resistance than
+the schematic's single 4 um resistor. LVS matches within its 1 % tolerance.
+
+The redrawn layout (commit 7f2ec40) was run with `signoff sim
+signoff/mixer_core_rc.toml wiring --corner CORNER` (extracted layout with
+resistance). The following table gives its figures. DRC has no error and LVS
+matches (`signoff run signoff/mixer_core.toml --only drc,lvs`).
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
