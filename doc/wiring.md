@@ -43,8 +43,8 @@ lo_qp rise. upmixer/wiring_post.py reads the netlist and both raw files.
   own crossing. A handover's skew is the worst difference between the taps of
   its two lines on the same transconductor drain at that edge.
 
-A run takes about 2.3 minutes of one core, of which Magic's extraction with
-resistance is about 1 minute.
+A run takes 3.4 to 4.0 minutes of one core on the redrawn layout, of which
+Magic's extraction with resistance is about 1 minute.
 
 ## 3 Drawn core before the redraw
 
@@ -108,3 +108,32 @@ matches (`signoff run signoff/mixer_core.toml --only drc,lvs`).
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
+| vdd drop (mV) | 3.93 | 3.80 | 2.72 | 4.35 | not run | 5 |
+| vss drop (mV) | 1.92 | 1.85 | 1.33 | 2.12 | not run | 5 |
+| Source spread, path I (mV) | 2.07 | 2.00 | 1.44 | 2.29 | not run | 5 |
+| Source spread, path Q (mV) | 2.08 | 2.01 | 1.44 | 2.30 | not run | 5 |
+| Unit current spread, path I (%) | 0.42 | 0.48 | 0.29 | 0.39 | not run | 0.5 |
+| Unit current spread, path Q (%) | 0.34 | 0.39 | 0.25 | 0.31 | not run | 0.5 |
+| I against Q current (%) | 0.000 | 0.000 | 0.000 | 0.001 | not run | 0.5 |
+| Tap skew, worst line (ps) | 0.06 | 0.07 | 0.05 | 0.05 | not run | 1 |
+| Handover skew (ps) | 0.49 | 0.31 | 0.47 | 0.57 | not run | 1 |
+| Latest tap (ps) | 0.86 | 0.65 | 0.89 | 1.00 | not run |  |
+
+## 5 Core bench on the redrawn core
+
+The core bench was run on the capacitance-only merged extraction of the
+redrawn layout (commit 7f2ec40, `make extracted`, then `signoff sim
+signoff/mixer_core.toml core --corner CORNER`). The following table gives its
+rows.
+
+| Row | tt | ff_85C_1v32 | Limit |
+|---|---|---|---|
+| core_switch, switch VDS - VDSAT (V) | 0.106 | not finished | at least 0 |
+| core_dump, dump half VDS - VDSAT (V) | 0.099 | not finished | at least 0 |
+| core_vds_margin, transconductor VDS - VDSAT (V) | 0.175 | not finished | at least 0 |
+| core_cim3 (dBc) | -68.8 | not finished | at most -50 |
+| core_dump_rout (kohm) | 12.2 | not finished | at least 25, tt only |
+
+core_dump_rout was already open before the redraw (12.36 kohm at tt) and
+stands in the pending list for the dump halves' sizing. The core bench was
+not run on the extraction with resistance.
