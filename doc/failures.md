@@ -397,6 +397,15 @@ straps 0.2 and 0.3 of a unit from its middle, which set 0.1 mV apart on the
 units' mean source. Drain jumpers were added in the gaps between units and
 both branches now join 0.2 from the middle (build/wiring_v4_tt, 0.42 %).
 
+### 7.11 Wiring rows at ff_m40C_1v32
+
+The redrawn core (commit 7f2ec40) misses two wiring rows at ff_m40C_1v32
+(wiring bench, extracted with resistance): 6.06 mV vdd drop and 0.62 % unit
+current spread, where the other four corners read at most 4.35 mV and
+0.48 %. The cold fast corner draws the most current. Not yet fixed: the vdd
+straps and load pads, and the drain tracks of the units at the row ends, need
+less resistance.
+
 ## 8 Behavioural model
 
 Figures in this section come from single runs of the model bench at tt

@@ -108,16 +108,22 @@ matches (`signoff run signoff/mixer_core.toml --only drc,lvs`).
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| vdd drop (mV) | 3.93 | 3.80 | 2.72 | 4.35 | not run | 5 |
-| vss drop (mV) | 1.92 | 1.85 | 1.33 | 2.12 | not run | 5 |
-| Source spread, path I (mV) | 2.07 | 2.00 | 1.44 | 2.29 | not run | 5 |
-| Source spread, path Q (mV) | 2.08 | 2.01 | 1.44 | 2.30 | not run | 5 |
-| Unit current spread, path I (%) | 0.42 | 0.48 | 0.29 | 0.39 | not run | 0.5 |
-| Unit current spread, path Q (%) | 0.34 | 0.39 | 0.25 | 0.31 | not run | 0.5 |
-| I against Q current (%) | 0.000 | 0.000 | 0.000 | 0.001 | not run | 0.5 |
-| Tap skew, worst line (ps) | 0.06 | 0.07 | 0.05 | 0.05 | not run | 1 |
-| Handover skew (ps) | 0.49 | 0.31 | 0.47 | 0.57 | not run | 1 |
-| Latest tap (ps) | 0.86 | 0.65 | 0.89 | 1.00 | not run |  |
+| vdd drop (mV) | 3.93 | 3.80 | 2.72 | 4.35 | 6.06 | 5 |
+| vss drop (mV) | 1.92 | 1.85 | 1.33 | 2.12 | 2.95 | 5 |
+| Source spread, path I (mV) | 2.07 | 2.00 | 1.44 | 2.29 | 3.18 | 5 |
+| Source spread, path Q (mV) | 2.08 | 2.01 | 1.44 | 2.30 | 3.20 | 5 |
+| Unit current spread, path I (%) | 0.42 | 0.48 | 0.29 | 0.39 | 0.62 | 0.5 |
+| Unit current spread, path Q (%) | 0.34 | 0.39 | 0.25 | 0.31 | 0.49 | 0.5 |
+| I against Q current (%) | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | 0.5 |
+| Tap skew, worst line (ps) | 0.06 | 0.07 | 0.05 | 0.05 | 0.08 | 1 |
+| Handover skew (ps) | 0.49 | 0.31 | 0.47 | 0.57 | 0.48 | 1 |
+| Latest tap (ps) | 0.86 | 0.65 | 0.89 | 1.00 | 0.83 |  |
+
+Two rows are unmet at ff_m40C_1v32: wiring_supply_drop (6.06 mV against
+5 mV) and wiring_unit_spread (0.62 % against 0.5 %). The rsil loads and
+degenerations are about a fifth lower in value at -40 C, so the core draws
+more current there, and the load's own contact head (eight poly contacts of
+15 ohm) alone drops about 3 mV of it. The other four corners meet every row.
 
 ## 5 Core bench on the redrawn core
 
@@ -128,11 +134,11 @@ rows.
 
 | Row | tt | ff_85C_1v32 | Limit |
 |---|---|---|---|
-| core_switch, switch VDS - VDSAT (V) | 0.106 | not finished | at least 0 |
-| core_dump, dump half VDS - VDSAT (V) | 0.099 | not finished | at least 0 |
-| core_vds_margin, transconductor VDS - VDSAT (V) | 0.175 | not finished | at least 0 |
-| core_cim3 (dBc) | -68.8 | not finished | at most -50 |
-| core_dump_rout (kohm) | 12.2 | not finished | at least 25, tt only |
+| core_switch, switch VDS - VDSAT (V) | 0.106 | 0.027 | at least 0 |
+| core_dump, dump half VDS - VDSAT (V) | 0.099 | 0.021 | at least 0 |
+| core_vds_margin, transconductor VDS - VDSAT (V) | 0.175 | 0.243 | at least 0 |
+| core_cim3 (dBc) | -68.8 | -72.3 | at most -50 |
+| core_dump_rout (kohm) | 12.2 | 9.2 | at least 25, tt only |
 
 core_dump_rout was already open before the redraw (12.36 kohm at tt) and
 stands in the pending list for the dump halves' sizing. The core bench was
