@@ -1,0 +1,145 @@
+# Mixer core wiring
+
+## 1 Design
+
+The capacitance-only extraction that the long benches simulate shows neither
+IR drop nor RC delay, so the core's wiring is sized by hand for its DC currents
+and LO edges and shown once on signoff's own extraction with resistance. The
+core draws about 3 mA from vdd through the two loads and returns it to vss
+through the four degenerations. Each LO line drives about 135 µm² of gate,
+two switches or four dump halves.
+
+The wiring is held to the following rows at every corner.
+
+| Row | Figure | Limit |
+|---|---|---|
+| wiring_supply_drop | Largest drop on vdd or vss at any device terminal, against its port | 5 mV |
+| wiring_source_spread | Spread of the device terminals on one transconductor device's source net, degeneration included | 5 mV |
+| wiring_unit_spread | Spread of the unit currents within one transconductor, against their mean | 0.5 % |
+| wiring_iq_current | Mean unit current of path I against path Q | 0.5 % |
+| wiring_tap_skew | Skew between the gate taps of one LO line | 1 ps |
+| wiring_handover_skew | Skew between the two lines of a handover, at taps on one transconductor drain | 1 ps |
+
+## 2 Testbench
+
+The wiring bench (benches/wiring.sp, configuration signoff/mixer_core_rc.toml)
+simulates the core as Magic extracts it with resistance (`parasitics = "rc"`),
+finger by finger, with the bias block's vcm on all four baseband inputs and
+ideal sources on vdd and the LO ports. The extraction is written under the
+run's own folder (build/signoff/mixer_core_rc/netlists), never under
+build/extracted, where `make extracted` keeps the merged capacitance-only
+netlist, so the two can run in either order.
+
+The operating point has lo_ip and lo_qn high. A transient then makes two
+handovers on both paths, 100 ps apart, with 30 ps ramps at the ports: lo_ip
+and lo_qn fall while gap_i and gap_q rise, then the gaps fall while lo_in and
+lo_qp rise. upmixer/wiring_post.py reads the netlist and both raw files.
+
+- Magic gives each gate strap one terminal node. The fingers on one gate node
+  are one transconductor unit, and on a quad gate node that node is the tap.
+- A unit's current is the current that leaves its source terminals into the
+  wiring resistors.
+- A tap's delay is taken at the middle of the port's swing, against the port's
+  own crossing. A handover's skew is the worst difference between the taps of
+  its two lines on the same transconductor drain at that edge.
+
+A run takes 3.4 to 4.0 minutes of one core on the redrawn layout, of which
+Magic's extraction with resistance is about 1 minute.
+
+## 3 Drawn core before the redraw
+
+The layout of commit 329fac1 was run with `signoff sim
+signoff/mixer_core_rc.toml wiring --corner CORNER` (extracted layout with
+resistance, uncommitted tree of branch wt-core holding this bench). The
+following table gives its figures. Every row fails at every corner run.
+
+| Figure | tt | ff_85C_1v32 | ss_m40C_1v08 |
+|---|---|---|---|
+| vdd drop (mV) | 88.8 | 98.5 | 85.0 |
+| vss drop (mV) | 2.5 | 2.8 | 2.4 |
+| Source spread, path I (mV) | 20.3 | 22.6 | 19.2 |
+| Source spread, path Q (mV) | 15.0 | 16.7 | 14.3 |
+| Unit current spread, path I (%) | 33.6 | 31.7 | 38.9 |
+| Unit current spread, path Q (%) | 16.6 | 15.6 | 19.2 |
+| I against Q current (%) | 2.2 | 2.2 | 2.4 |
+| Tap skew, worst line (ps) | 6.2 (gap_i) | 6.5 (gap_i) | 5.9 (gap_i) |
+| Handover skew (ps) | 7.2 | 8.1 | 6.5 |
+| Latest tap (ps) | 11.0 (lo_qn) | 12.0 (lo_qn) | 10.2 (lo_qn) |
+
+The loads' supply ends hang on one 0.8 µm Metal4 track fed from its left end.
+Each transconductor device's four units reach their one degeneration along a
+shared 0.8 µm Metal4 source track, so the far units run at a higher source
+voltage and up to a third less current, and the far columns differ between
+I and Q. Each LO line is one 0.8 µm Metal4 track fed from its left end, and
+gap_i's two columns at the two ends of the quad arrays lie 6 ps apart.
+
+## 4 Redrawn core
+
+The redraw keeps the common-centroid placement of the rows and changes only
+the wiring, as follows.
+
+- Each transconductor device's degeneration is drawn as one rsil a unit, of
+  the device's length and a quarter of its width, so each unit's current goes
+  down its own Metal3 branch to its own resistor and the shared source tracks
+  carry no DC. LVS merges the four resistors back into the schematic's one,
+  so circuits/gm.sp and the device names in the benches are unchanged. Both
+  rows' branches join their source straps 0.2 of a unit from its middle, and
+  the shorter lower branch is narrowed to the upper branch's resistance.
+- The resistors of the columns right of the centre are drawn mirrored.
+- vdd and vss are TopMetal1 straps over their halves of the core, each a comb
+  of strips under 30 um (the width above which the deck asks for slits),
+  joined and pinned at both ends. The loads' supply ends and the
+  degenerations' feet climb to them through full via arrays.
+- Each load's out end joins both tracks of its output right beside the load.
+- Each LO line owns one column of the quad array, one switch or two dump
+  halves in each row, and is fed by a Metal2 to Metal5 stack that covers both
+  gate straps of its column and carries the pin. Every line is fed alike.
+- Each pair of drain tracks is joined beside the quad array and in the gaps
+  between transconductor units as well as at the row ends.
+
+Note that the unit resistors are 1 um wide, so the rsil model's width
+offset (0.01 um) gives the four in parallel about 0.7 % less resistance than
+the schematic's single 4 um resistor. LVS matches within its 1 % tolerance.
+
+The redrawn layout (commit 7f2ec40) was run with `signoff sim
+signoff/mixer_core_rc.toml wiring --corner CORNER` (extracted layout with
+resistance). The following table gives its figures. DRC has no error and LVS
+matches (`signoff run signoff/mixer_core.toml --only drc,lvs`).
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| vdd drop (mV) | 3.93 | 3.80 | 2.72 | 4.35 | 6.06 | 5 |
+| vss drop (mV) | 1.92 | 1.85 | 1.33 | 2.12 | 2.95 | 5 |
+| Source spread, path I (mV) | 2.07 | 2.00 | 1.44 | 2.29 | 3.18 | 5 |
+| Source spread, path Q (mV) | 2.08 | 2.01 | 1.44 | 2.30 | 3.20 | 5 |
+| Unit current spread, path I (%) | 0.42 | 0.48 | 0.29 | 0.39 | 0.62 | 0.5 |
+| Unit current spread, path Q (%) | 0.34 | 0.39 | 0.25 | 0.31 | 0.49 | 0.5 |
+| I against Q current (%) | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | 0.5 |
+| Tap skew, worst line (ps) | 0.06 | 0.07 | 0.05 | 0.05 | 0.08 | 1 |
+| Handover skew (ps) | 0.49 | 0.31 | 0.47 | 0.57 | 0.48 | 1 |
+| Latest tap (ps) | 0.86 | 0.65 | 0.89 | 1.00 | 0.83 |  |
+
+Two rows are unmet at ff_m40C_1v32: wiring_supply_drop (6.06 mV against
+5 mV) and wiring_unit_spread (0.62 % against 0.5 %). The rsil loads and
+degenerations are about a fifth lower in value at -40 C, so the core draws
+more current there, and the load's own contact head (eight poly contacts of
+15 ohm) alone drops about 3 mV of it. The other four corners meet every row.
+
+## 5 Core bench on the redrawn core
+
+The core bench was run on the capacitance-only merged extraction of the
+redrawn layout (commit 7f2ec40, `make extracted`, then `signoff sim
+signoff/mixer_core.toml core --corner CORNER`). The following table gives its
+rows.
+
+| Row | tt | ff_85C_1v32 | Limit |
+|---|---|---|---|
+| core_switch, switch VDS - VDSAT (V) | 0.106 | 0.027 | at least 0 |
+| core_dump, dump half VDS - VDSAT (V) | 0.099 | 0.021 | at least 0 |
+| core_vds_margin, transconductor VDS - VDSAT (V) | 0.175 | 0.243 | at least 0 |
+| core_cim3 (dBc) | -68.8 | -72.3 | at most -50 |
+| core_dump_rout (kohm) | 12.2 | 9.2 | at least 25, tt only |
+
+core_dump_rout was already open before the redraw (12.36 kohm at tt) and
+stands in the pending list for the dump halves' sizing. The core bench was
+not run on the extraction with resistance.
