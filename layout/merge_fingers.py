@@ -10,8 +10,16 @@ core, which makes a whole-circuit transient far too slow. Fingers with the
 same gate, bulk, length and pair of channel nets are one schematic device, so
 they are written as one instance with the summed width, ng and junction areas,
 under the schematic's own hierarchical name (xgmi.xm1), which keeps the
-benches' device probes valid. Capacitors, resistors and floating-net shunts
-are copied as they are. Dummies with every terminal on one net are dropped.
+benches' device probes valid. Dummies with every terminal on one net are
+dropped.
+
+Two reductions then take out nets that only slow the solver. A floating net
+(a resistor body's own piece, joined to the rest by coupling capacitors and
+its 1e15 ohm shunt alone) is folded into its neighbours by the star-to-mesh
+transform, which is exact for capacitors. The series segments of one rsil
+resistor are joined into one instance of the summed length, and each inner
+node's capacitors are split equally between the two ends, which moves them
+by at most half a segment. Every other line is copied as it is.
 """
 
 import re
@@ -151,6 +159,114 @@ def merge(extracted_text, devices):
     return kept, sorted(merged)
 
 
+# ----------------------------------------------------------------------------
+# Reductions
+# ----------------------------------------------------------------------------
+
+RESISTOR_MODELS = {"rsil", "rppd", "rhigh"}
+
+
+def capacitor(words):
+    return words[0][0] in "cC" and len(words) >= 4 and "=" not in words[3]
+
+
+def resistor(words):
+    pins = [word for word in words[1:] if "=" not in word]
+    return words[0][0] in "xX" and len(pins) == 4 and pins[-1].lower() in RESISTOR_MODELS
+
+
+def shunt(words):
+    return words[0].lower().startswith("rfloat")
+
+
+def fold_floating(lines, keep):
+    """Star-to-mesh transform of every net that has only capacitors and its shunt."""
+    shunts = {words[1] for words in map(str.split, lines) if shunt(words)}
+    others = [words for words in map(str.split, lines) if not shunt(words)]
+    touched = defaultdict(list)
+    for words in others:
+        nets = words[1:3] if capacitor(words) else [word for word in words[1:] if "=" not in word]
+        for net in nets:
+            touched[net].append(words)
+    floating = sorted(net for net in shunts
+                      if net not in keep and touched[net] and all(capacitor(words) for words in touched[net]))
+    caps = defaultdict(float)
+    other_lines = []
+    for words in others:
+        if capacitor(words):
+            a, b = words[1], words[2]
+            if a != b:
+                caps[frozenset((a, b))] += value(words[3]) if words[3][-1].isalpha() else float(words[3])
+        else:
+            other_lines.append(" ".join(words))
+    for net in floating:
+        star = {next(iter(pair - {net})): c for pair, c in caps.items() if net in pair and len(pair) == 2}
+        for neighbour in star:
+            del caps[frozenset((net, neighbour))]
+        total = sum(star.values())
+        names = sorted(star)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                caps[frozenset((a, b))] += star[a] * star[b] / total
+    kept_shunts = [f"Rfloat_{net} {net} 0 1e15" for net in sorted(shunts - set(floating))]
+    return other_lines, caps, kept_shunts, len(floating)
+
+
+def join_series(resistors, caps, keep):
+    """Joins rsil segments in series through nets that hold nothing else but capacitors."""
+    joined = 0
+    while True:
+        ends = defaultdict(list)
+        for index, (name, a, b, bulk, model, length, width) in enumerate(resistors):
+            ends[a].append(index)
+            ends[b].append(index)
+        for net, found in sorted(ends.items()):
+            if net in keep or len(found) != 2:
+                continue
+            first, second = (resistors[index] for index in found)
+            if first[3:5] != second[3:5] or abs(first[6] - second[6]) > 1e-12:
+                continue
+            far = [first[1] if first[2] == net else first[2], second[1] if second[2] == net else second[2]]
+            if far[0] == far[1] or net in far:
+                continue
+            resistors[:] = [r for index, r in enumerate(resistors) if index not in found]
+            resistors.append((first[0], far[0], far[1], first[3], first[4], first[5] + second[5], first[6]))
+            for pair in [pair for pair in caps if net in pair]:
+                c = caps.pop(pair)
+                other = next(iter(pair - {net}), net)
+                for end in far:
+                    if end != other:
+                        caps[frozenset((end, other))] += c / 2
+            joined += 1
+            break
+        else:
+            return joined
+
+
+def reduce(body, keep):
+    """Body lines with floating nets folded and series resistor segments joined."""
+    other_lines, caps, kept_shunts, folded = fold_floating(body, keep)
+    resistors, rest = [], []
+    for line in other_lines:
+        words = line.split()
+        if resistor(words):
+            found = parameters(words)
+            pins = [word for word in words[1:] if "=" not in word]
+            resistors.append((words[0], *pins, value(found["l"]), value(found["w"])))
+        else:
+            rest.append(line)
+    for name, a, b, bulk, model, length, width in resistors:
+        keep = keep | {bulk}
+    joined = join_series(resistors, caps, keep)
+    out = [f"{name} {a} {b} {bulk} {model} l={length * 1e6:.6g}u w={width * 1e6:.6g}u"
+           for name, a, b, bulk, model, length, width in sorted(resistors)]
+    out += rest
+    for number, (pair, c) in enumerate(sorted(caps.items(), key=lambda item: sorted(item[0]))):
+        a, b = sorted(pair)
+        out.append(f"Cr{number} {a} {b} {c:.6g}")
+    return out + kept_shunts, folded, joined
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
@@ -172,11 +288,20 @@ def main(argv=None):
         print(f"merge_fingers: {extracted} holds {len(header)} .subckt lines, expected 1", file=sys.stderr)
         return 1
     body = [line for line in kept if not line.lower().startswith((".subckt", ".ends", ".end"))]
+    keep = {word for word in header[0].split()[2:]}
+    for line in merged:
+        keep.update(line.split()[1:5])
+    try:
+        body, folded, joined = reduce(body, keep)
+    except (NetlistError, KeyError, ValueError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
     lines = [f"* {cell}, extracted by Magic, fingers merged by layout/merge_fingers.py", header[0],
              *merged, *body, f".ends {cell}"]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines) + "\n")
-    print(f"merge_fingers: {sum(1 for _ in merged)} devices from the fingers, {len(body)} other lines")
+    print(f"merge_fingers: {len(merged)} devices from the fingers, {folded} floating nets folded, "
+          f"{joined} resistor segments joined, {len(body)} other lines")
     return 0
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -55,7 +56,7 @@ def test_dummies_dropped_and_other_lines_kept(tmp_path):
     text = output.read_text()
     assert "vss vss vss vss" not in text
     assert "X6 xp_s vss vss rsil" in text
-    assert "C0 a b 1e-15" in text
+    assert re.search(r"^C\w* a b 1e-15$", text, re.MULTILINE)
     assert text.splitlines()[-1] == ".ends merge_schematic"
 
 
@@ -77,4 +78,35 @@ def test_device_without_fingers_fails(tmp_path):
 
 def test_missing_extraction_fails(tmp_path):
     code, _ = merged(tmp_path, tmp_path / "absent.spice")
+    assert code == 1
+
+
+def capacitance(path, a, b):
+    total = 0.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC" and {words[1], words[2]} == {a, b}:
+            total += float(words[3])
+    return total
+
+
+def test_series_segments_join_and_floating_net_folds(tmp_path):
+    code, output = merged(tmp_path, CASES / "merge_reduce.spice")
+    assert code == 0
+    text = output.read_text()
+    resistors = [line.split() for line in text.splitlines() if " rsil " in line]
+    assert len(resistors) == 1
+    assert set(resistors[0][1:3]) == {"xp_s", "vss"}
+    assert resistors[0][-2:] == ["l=10u", "w=4u"]
+    assert "mid" not in text and "body" not in text
+    # half of the 2 fF at the joint goes to each end, and vss to vss drops
+    assert capacitance(output, "xp_s", "vss") == pytest.approx(1e-15)
+    # 3 fF and 6 fF in series, beside the 1 fF already between a and b
+    assert capacitance(output, "a", "b") == pytest.approx(3e-15)
+
+
+def test_resistor_without_length_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text((CASES / "merge_reduce.spice").read_text().replace("l=6u ", ""))
+    code, _ = merged(tmp_path, bad)
     assert code == 1
