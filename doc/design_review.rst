@@ -311,3 +311,62 @@ found there and what covers it.
        a bound beside the tone bench's. A transistor step at each corner
        would tell the two apart.
      - model_cim3 row at tt, model_cim3_corners and cim3 rows at every corner.
+
+4 Review of the drawn core
+==========================
+
+The circuit with the drawn core was reviewed with a whole CI run, a split of
+3fLO - fBB between the LO generator and bench lines on one chain, the LO
+lines' waveforms at tt, operating points of the core on signoff's own
+extraction with resistance, and a reading of every circuit, bench, the layout
+script and the drawn GDS. The binding rows held on the capacitance-only
+extraction, which shows neither the drops nor the delays of the drawn wiring.
+The table gives each fault, the figure before and after its fix, and what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - @F11_CASE@
+     - Serious
+     - @F11_FIX@
+     - lo3_split bench at every corner (make lo3-split, design note
+       "3fLO - fBB of the LO generator against bench lines"), and the
+       lo3_stretch row at every corner on the extracted core.
+   * - F12
+     - @F12_CASE@
+     - Serious
+     - @F12_FIX@
+     - wiring_source_spread, wiring_unit_spread and wiring_iq_current rows of
+       the wiring bench at every corner, on the core extracted with
+       resistance.
+   * - F13
+     - @F13_CASE@
+     - Serious
+     - @F13_FIX@
+     - wiring_supply_drop row at every corner, and the core bench run once on
+       the resistance extraction (design note "Mixer core wiring").
+   * - F14
+     - @F14_CASE@
+     - Serious
+     - @F14_FIX@
+     - wiring_tap_skew and wiring_handover_skew rows at every corner.
+   * - F15
+     - @F15_CASE@
+     - Moderate
+     - @F15_FIX@
+     - gain, op1db and vmax rows of the tone bench at every corner, with the
+       pads and diodes in the benches' top level.
+   * - F16
+     - @F16_CASE@
+     - Moderate
+     - @F16_FIX@
+     - lo_setup, lo_hold and lo_start rows of the lo bench at every corner,
+       with 5 % clock duty error in one run.

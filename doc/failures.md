@@ -484,6 +484,20 @@ current spread, where the other four corners read at most 4.35 mV and
 straps and load pads, and the drain tracks of the units at the row ends, need
 less resistance.
 
+### 7.12 Redrawn core four times slower to simulate
+
+With a degeneration per transconductor unit, the merged netlist of the
+redrawn core held 168 nets against 62 before, most of them the inner nodes of
+80 rsil segments and 82 floating nets of the resistor bodies. The core bench
+at tt took 1,371 CPU-seconds on it, against about 390 on the first drawn core.
+layout/merge_fingers.py now folds each floating net into its neighbours by the
+star-to-mesh transform and joins the series segments of each resistor,
+splitting an inner node's capacitors between the two ends. The netlist then
+holds 22 nets, and the core bench at tt took 330 CPU-seconds
+(`signoff sim signoff/mixer_core.toml core --corner tt` on the layout of
+commit 7f2ec40, extracted). It gave a core CIM3 of -70.5 dBc and a switch margin of
+0.101 V, against -68.8 dBc and 0.106 V on the unreduced netlist.
+
 ## 8 Behavioural model
 
 Figures in this section come from single runs of the model bench at tt
