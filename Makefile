@@ -8,7 +8,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CROSSINGS := fs_m40C_1v08,fs_85C_1v08,ff_85C_1v08,ss_m40C_1v08_bcs,ff_85C_1v32_wcs
 
-.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 datasheet gds extracted test signoff check clean
+.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 lo3-split datasheet gds extracted test signoff check clean
 
 # Python packages that the product code and its tests import
 deps:
@@ -39,6 +39,13 @@ duty50: deps
 	@test -f build/extracted/mixer_core_merged.spice || { echo "duty50: no extracted core, run make extracted first" >&2; exit 1; }
 	$(SIGNOFF) sim benches/duty50.toml duty50 --corner tt,ff_m40C_1v32 --at duty=33,50 -j 2 --out build/duty50
 	$(PYTHON) -m upmixer.duty50_post --summary build/duty50 tt,ff_m40C_1v32 build/duty50/summary.md
+
+# 3fLO - fBB of the LO generator against bench lines on the extracted core, outside CI
+CORNERS := tt,ss_m40C_1v08,sf_85C_1v08,ff_85C_1v32,ff_m40C_1v32
+lo3-split: deps
+	@test -f build/extracted/mixer_core_merged.spice || { echo "lo3-split: no extracted core, run make extracted first" >&2; exit 1; }
+	$(SIGNOFF) sim benches/lo3_split.toml lo3_split --corner $(CORNERS) --at generator=1,0 -j 2 --out build/lo3_split
+	$(PYTHON) -m upmixer.split_post --summary build/lo3_split $(CORNERS) build/lo3_split/summary.md
 
 # datasheet plots from the last sign-off run of the upconverter, and the core layout
 datasheet: deps gds

@@ -295,6 +295,71 @@ dynamic nodes, which slowed two latches by about 10 degrees, a 1 um NAND,
 which gave -4.7 ps. Not fixed. A start gate merged into the first latch's
 clocked stage would take one gate delay out of that path.
 
+### 5.14 Line shape sets 3fLO - fBB
+
+On one chain of the extracted core, driver and balun (lo3_split bench at tt,
+uncommitted tree of branch wt-lo, schematic generator), the generator of
+commit 329fac1 gives -41.1 dBc of 3fLO - fBB at the balun output and
+-29.5 dBc at the core output, where bench lines with 30 ps edges crossing at
+vdd - 0.15 V give -52.8 and -41.7 dBc. The waveforms show the cause. The
+driver's pull-up is four times its pull-down, so each rising line reaches
+1.1 V about 40 ps before its neighbour starts to fall, and both switches of a
+handover are fully on together. The transconductor drain's common mode then
+rises by 74 mV (30 mV with bench lines) and falls again at every handover,
+and that charge leaves through the phase switch at one edge of a phase and
+through the dump at the other. The outgoing line is pushed 0.056 V above
+vdd through its switch's gate-source capacitance while its driver hands
+over, and the lines' 10 to 90 % edges are 42 ps (rise) and 53 ps (fall)
+against the bench lines' 24 ps.
+
+### 5.15 Stronger last stage alone
+
+Four last stages were run in the lo3_split bench at tt with one step at
+-6 dBm (one baseband period, uncommitted tree of branch wt-lo, extracted
+core), against -41.1 dBc for the 138 um and 36 um stage: 96 um and 56 um
+gave -42.2 dBc (crossing 0.166 V below vdd, drain step 61 mV), 110 um and
+44 um -41.8 dBc, 138 um and 72 um -42.5 dBc, and 180 um and 72 um with a
+36 um middle stage -43.5 dBc (crossing 0.086 V below vdd, drain step
+65 mV). The edges stayed at 40 to 64 ps, and the waveforms show the end of
+each edge slowed where the drain node moves under the switch gates, so the
+overlap of the two gates stayed long.
+
+### 5.16 Two-stage line driver with a TSPC counter
+
+A generator of 127 transistors was tried: a divide-by-three of three TSPC
+flip-flops on ck3i_p (the start NOR merged into the first as a clocked NAND
+of the inverted states), three slot copies on ck3i_n made of the evaluating
+half of a TSPC flip-flop, the counter clocked from the I pins with gate
+dummies on the Q pins, and each line its mux and two inverters, a first
+stage skewed so that lines rise before they fall and a last stage of 180 um
+and 72 um. In the lo3_split bench at tt with one step at -6 dBm (uncommitted
+tree of branch wt-lo, extracted core), a first stage of 40 um and 24 um
+crossed 0.62 V below vdd (break before make, drain dip of 149 mV,
+-39.7 dBc), 32 um and 24 um with a 150 um last stage 0.48 V below
+(-41.3 dBc), 16 um and 32 um 0.042 V below (drain bump of 76 mV, -40.4 dBc),
+12 um and 24 um with a 60 um pull-down 0.020 V below (-38.6 dBc), 24 um and
+28 um 0.182 V below (drain step 32 mV, -43.7 dBc), and 20 um and 32 um with
+a 90 um pull-down 0.106 V below (55 mV, -42.6 dBc). The product is least
+where the drain's common mode moves least, near a crossing 0.15 to 0.2 V
+below vdd, and stays 8 to 9 dB over the bench lines' at the driver's 45 to
+50 ps edges.
+
+With a first stage of 22 um and 28 um, the lo bench (same tree, schematic)
+gave a width error of 2.56 ps, a skew of 3.42 ps, a crossing 0.152 V below
+vdd, setup and hold slack of -168 and -10.4 ps, a start of 6 cycles and
+16.5 mW at tt, and at ss_m40C_1v08 16.1 ps, 6.8 ps, 0.286 V, -178 ps and
+-12.8 ps. The counter itself ran one-hot (slots 447 ps wide at tt), but
+every enable dipped by up to 0.15 V when a mux's transmission gate joined
+it to the 50 um first stage at the opposite level, and the slack figures
+count those dips as enable changes. The design was not kept. It needs
+enable drivers sized for the larger first stage, the TSPC output glitch
+bounded at the slow corner, and a line driver within the 15 mW.
+
+The specification's -45 dBc stretch row needs line edges near those of the
+bench lines, with less movement of the drain node than any driver above
+gave. The 180 um and 72 um last stage already took the generator to
+16.5 mW at tt, over the 15 mW that it must keep. Not fixed.
+
 ## 6 Whole circuit
 
 ### 6.1 Conversion gain of 5.2 dB at sf_85C_1v08
