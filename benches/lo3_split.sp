@@ -104,10 +104,10 @@ Rg_qn g_qn lo_qn {r_product}
 Rg_gi g_gi gap_i {r_product}
 Rg_gq g_gq gap_q {r_product}
 
-* start state of the counter, slot 0 asserted as in the whole-circuit benches
-.ic v(xlo.en0)={vdd} v(xlo.en0_b)=0
-.ic v(xlo.en120)=0   v(xlo.en120_b)={vdd}
-.ic v(xlo.en240)=0   v(xlo.en240_b)={vdd}
+* start state of the ring, slot 0 asserted as in the whole-circuit benches
+.ic v(xlo.r0)={vdd} v(xlo.en0_b)=0
+.ic v(xlo.r1)=0     v(xlo.en120_b)={vdd}
+.ic v(xlo.r2)=0     v(xlo.en240_b)={vdd}
 
 * ----------------------------------------------------------------------------
 * Bench lines

@@ -360,6 +360,36 @@ bench lines, with less movement of the drain node than any driver above
 gave. The 180 um and 72 um last stage already took the generator to
 16.5 mW at tt, over the 15 mW that it must keep. Not fixed.
 
+### 5.17 TSPC counter clocked through an inverter
+
+The counter of 5.16 was clocked through about 250 ohm of rppd from the I
+pins. At ss_m40C_1v08 those clocks rose in about 150 ps and never reached
+the rails, and the flip-flops ran two-hot (lo bench, schematic, width error
+407 ps, skew 1072 ps). Each counter clock was then taken from the opposite I
+pin through one inverter of 24 um and 12 um, with the same gate load on the
+Q pins, and the counter ran one-hot at both corners run. The first stage of
+each flip-flop (4 um and 2 um) could not hold its node high against the
+gate-drain coupling of the 16 um evaluating device, which sagged to 0.6 V at
+ss_m40C_1v08, so it was widened to 10 um and 5 um. With a last stage of
+120 um and 48 um, a first stage of 16 um and 20 um, 12 um output pull-down
+stacks and 48 um and 24 um slot drivers, the lo bench (uncommitted tree of
+branch wt-lo, schematic) gave the figures below.
+
+| Corner | Width error (ps) | Skew (ps) | Crossing (V) | Setup (ps) | Hold (ps) | Start (cycles) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.59 | 2.58 | 0.134 | 15.5 | 19.8 | 1 | 17.6 |
+| ss_m40C_1v08 | 7.0 | 3.1 | 0.129 | -34.2 | -226 | 2 | 13.4 |
+
+At ss_m40C_1v08 the falling slots settled 132 to 140 ps after the I select
+edge, later than the Q select edge 107 ps after it, and with the duty error
+the width error rose to 32 ps. Halving the slot drivers to 24 um and 12 um
+raised the dips that a mux handover puts on its enable to 0.11 V at tt,
+which the bench counts as enable changes (setup -111 ps). The design was not
+kept, and the generator of commit 329fac1 stays in place. Not fixed. The
+counter's slots need about 40 ps less delay at ss_m40C_1v08, the line
+drivers about 2.6 mW less power at tt, and the I and Q loads on the slots
+matched to 1 ps.
+
 ## 6 Whole circuit
 
 ### 6.1 Conversion gain of 5.2 dB at sf_85C_1v08

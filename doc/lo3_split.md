@@ -49,21 +49,25 @@ The figures below are from the extracted core with its fingers merged, and
 the generator, driver and bias are schematics. They come from single runs of
 `signoff sim benches/lo3_split.toml lo3_split --at generator=1,0` at the
 corner named, on the uncommitted tree of branch wt-lo with the generator of
-commit 329fac1. The other three corners were not run.
+commit 329fac1. The other three corners were not run, and no fix has been
+measured yet.
 
 | Corner | LO lines | Balun output (dBc) | Core output (dBc) | Crossing below vdd (V) | Overshoot (V) | Rise (ps) | Fall (ps) | Drain step (mV) |
 |---|---|---|---|---|---|---|---|---|
 | tt | generator | -41.1 | -29.5 | 0.063 | 0.056 | 43 | 53 | 74 |
 | tt | bench lines | -52.8 | -41.7 | 0.152 | 0.000 | 24 | 24 | 30 |
+| ss_m40C_1v08 | generator | -40.9 | -28.8 | 0.043 | 0.072 | 54 | 73 | 68 |
+| ss_m40C_1v08 | bench lines | -54.2 | -42.5 | 0.151 | 0.000 | 24 | 24 | 20 |
 
 The generator costs the following against bench lines, at the balun output.
 
 | Corner | Generator (dBc) | Bench lines (dBc) | Cost (dB) |
 |---|---|---|---|
 | tt | -41.1 | -52.8 | 11.7 |
+| ss_m40C_1v08 | -40.9 | -54.2 | 13.3 |
 
 The run at tt took 4.6 minutes on 2 cores and 8.6 CPU-minutes for both
-sources. The generator's rising line reaches 1.1 V about 40 ps before its
+sources, and the run at ss_m40C_1v08 4.9 minutes and 9.2 CPU-minutes. The generator's rising line reaches 1.1 V about 40 ps before its
 neighbour starts to fall, so both switches are fully on together and the
 drain's common mode rises by 74 mV at every handover. Drivers tried against
 this, none of which reached the -45 dBc of the stretch row, are in Design
