@@ -8,7 +8,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 CROSSINGS := fs_m40C_1v08,fs_85C_1v08,ff_85C_1v08,ss_m40C_1v08_bcs,ff_85C_1v32_wcs
 
-.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 wiring lo3-split datasheet gds extracted test signoff check clean
+.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 wiring core-rc lo3-split datasheet gds extracted test signoff check clean
 
 # Python packages that the product code and its tests import
 deps:
@@ -55,6 +55,10 @@ duty50: deps $(CORE_MERGED)
 # wiring bench at tt on the core extracted with resistance
 wiring: gds
 	$(SIGNOFF) sim signoff/mixer_core_rc.toml wiring --corner tt --out build/wiring
+
+# core bench on the core extracted with resistance, finger by finger, outside CI
+core-rc: deps gds
+	$(SIGNOFF) sim benches/core_rc.toml core --corner tt,ff_85C_1v32 -j 2 --out build/core_rc
 
 # 3fLO - fBB of the LO generator against bench lines on the extracted core, outside CI
 CORNERS := tt,ss_m40C_1v08,sf_85C_1v08,ff_85C_1v32,ff_m40C_1v32

@@ -334,39 +334,81 @@ covers it.
      - Fix
      - Covered by
    * - F11
-     - @F11_CASE@
+     - On one chain at about -6 dBm, the product's LO lines give 3fLO -
+       fBB of -41.1 dBc at the balun output at tt and -40.9 dBc at
+       ss_m40C_1v08, against -52.8 and -54.2 dBc with bench lines on the
+       same extracted core, driver and balun (lo3_split bench, before
+       any fix). The last stage's pull-up of four times its pull-down
+       holds both switches of a handover fully on together, so the
+       transconductor drain's common mode steps 74 mV at each handover
+       against 30 mV with bench lines. The pending list and the
+       datasheet blamed the dump halves' output resistance.
      - Serious
-     - @F11_FIX@
+     - Not fixed. The split bench and its record are in place, and the
+       cause is restated in the pending list and the datasheet. Two
+       stronger and two-stage line drivers were run, best -43.7 dBc at
+       tt, at up to 16.5 mW (Design failures, 5.14 to 5.16). lo3_stretch
+       stays pending.
      - lo3_split bench at every corner (make lo3-split, design note
        "3fLO - fBB of the LO generator against bench lines"), and the
        lo3_stretch row at every corner on the extracted core.
    * - F12
-     - @F12_CASE@
+     - On the drawn core extracted with resistance, the source nodes of
+       one transconductor device's units spread over 20.3 mV on path I
+       and 15.0 mV on path Q at tt, the unit currents by 33.6 % and 16.6
+       %, and path I drew 2.2 % more than path Q (wiring bench).
      - Serious
-     - @F12_FIX@
+     - One degeneration resistor a unit, each on its own branch of equal
+       resistance, so no source track carries DC. After: 2.08 mV of
+       spread and 0.42 % of unit spread at tt, 0.000 % between I and Q,
+       and at ff_m40C_1v32 3.20 mV and 0.62 %, which stays pending.
      - wiring_source_spread, wiring_unit_spread and wiring_iq_current rows of
        the wiring bench at every corner, on the core extracted with
        resistance.
    * - F13
-     - @F13_CASE@
+     - The same extraction puts the loads' supply ends 88.8 mV below the
+       vdd port at tt and 98.5 mV at ff_85C_1v32, on one 0.8 um Metal4
+       track fed from one end (wiring bench).
      - Serious
-     - @F13_FIX@
+     - vdd and vss on TopMetal1 straps pinned at both ends, each load
+       joined to its out tracks beside it. After: 3.93 mV at tt and 4.35
+       mV at ff_85C_1v32, and 6.06 mV at ff_m40C_1v32, of which about 3
+       mV lies in the load's own contact head, so that corner stays
+       pending.
      - wiring_supply_drop row at every corner, and the core bench run once on
        the resistance extraction (design note "Mixer core wiring").
    * - F14
-     - @F14_CASE@
+     - With 30 ps steps at the ports, the taps of one LO line lie up to
+       6.2 ps apart (gap_i) and the two lines of a handover up to 7.2 ps
+       apart at tt, the latest tap 11.0 ps after the port (wiring
+       bench).
      - Serious
-     - @F14_FIX@
+     - Each line owns one column of the quad array and is fed at its
+       centre through a Metal2 to Metal5 stack over both gate straps.
+       After: at most 0.08 ps along a line and 0.57 ps across a handover
+       at every corner.
      - wiring_tap_skew and wiring_handover_skew rows at every corner.
    * - F15
-     - @F15_CASE@
+     - No pad or ESD load on rf_p and rf_n. The kit's bond pad and its 2
+       kV diodes add 141 to 148 fF a pin, and the gain at sf_85C_1v08
+       would fall below the 6.40 dB of the CI run of c8778c9.
      - Moderate
-     - @F15_FIX@
+     - The pad and diodes in the benches' top level, the driver's split
+       tails joined and its coupling capacitors raised to 9.8 pF. Gain
+       6.92 to 11.94 dB with them (tone bench single runs on commit
+       9056faa). The aim of 8 dB at every corner is not met, because the
+       gain follows the reference rppd, which moves by 10 to 11 % at the
+       extreme corners.
      - gain, op1db and vmax rows of the tone bench at every corner, with the
        pads and diodes in the benches' top level.
    * - F16
-     - @F16_CASE@
+     - The counter is a ring of two-phase dynamic latches, not the
+       specification's TSPC flip-flops, and lo_setup is -1.1 ps at
+       ss_m40C_1v08 with a 5 % clock duty error.
      - Moderate
-     - @F16_FIX@
+     - Not fixed. Four TSPC counters were run on the schematic, and each
+       missed setup or hold at ss_m40C_1v08 or the I/Q skew at tt
+       (Design failures, 5.16 and 5.17). The latch ring stays in the
+       product, and the counter stands in the pending list.
      - lo_setup, lo_hold and lo_start rows of the lo bench at every corner,
-       with 5 % clock duty error in one run.
+       with 5 % clock duty error in one run, and the pending list.
