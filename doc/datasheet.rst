@@ -25,10 +25,12 @@ and Q = +sin(bt) comes out on the upper sideband.
 
 The transconductors are degenerated with rsil, and the core current is set by
 a loop in the bias block as a voltage over a replica's rsil, so the load drop
-tracks the loads. The output driver is a degenerated open-drain pair biased
-from a reference device of its own length and current density. The mixer core
-is drawn common-centroid and every figure of the core below comes from its
-extraction.
+tracks the loads. The output driver is a cascoded open-drain pair with a
+shared tail, biased from a reference device of its own length and current
+density. The mixer core is drawn common-centroid, its wiring sized for its
+currents and LO edges, and every figure of the core below comes from its
+extraction. The RF outputs leave for bond pads with the kit's ESD diodes, and
+every bench carries them.
 
 2 Pins
 ======
@@ -59,13 +61,34 @@ The pins of the upconverter subcircuit are as follows.
      - 3xLO clock of path Q, a quarter 3xLO period after ck3i
    * - rf_p, rf_n
      - Output
-     - Open drains of the output driver, to the balun's primary
+     - Open drains of the output driver, to the balun's primary, each on a
+       bond pad with ESD diodes (table below)
    * - vdd
      - Supply
      - 1.08 to 1.32 V
    * - vss
      - Ground
      - Ground and substrate
+
+Each of rf_p and rf_n carries the following devices in the benches' top
+level (benches/pad.inc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Device
+     - Value
+   * - Bond pad, the kit's bondpad cell (80 µm TopMetal2 octagon on TopMetal1
+       to Metal3 rings)
+     - 90 fF to substrate, from Magic's extraction of the cell with the kit's
+       nominal rules (upmixer/pad_capacitance.py)
+   * - diodevdd_2kv, pin to vdd
+     - 30.5 fF at 0 V, the kit's model values
+   * - diodevss_2kv, vss to pin
+     - 24 fF at 1.2 V reverse, the kit's model values
+   * - Total on one pin
+     - 145 fF at tt, 141 to 148 fF over the corners (AC run at 782 MHz)
 
 3 Operating conditions
 ======================
@@ -681,16 +704,31 @@ The following rows stay open in signoff/pending, each with its best figure.
        start gate were run, best −1.1 ps, and the ring still starts in one
        cycle at every corner.
    * - core_dump_rout
-     - 12.4 kΩ a dump half at tt against 25 kΩ. Five sizings were run, best
-       15.3 kΩ, which left the chain gain at 5.8 dB.
+     - 11.7 kΩ a dump half at tt against 25 kΩ (core bench, redrawn core).
+       Five sizings were run, best 15.3 kΩ, which left the chain gain at
+       5.8 dB. It no longer decides 3fLO − fBB (see lo3_stretch).
    * - lo3_stretch
-     - 3fLO − fBB of −36.7 dBc at sf_85C_1v08 against the stretch −45 dBc,
-       set by the dump halves' output resistance and by the handover charge
-       that the switches' capacitance puts on the outputs.
+     - 3fLO − fBB misses the stretch −45 dBc at every corner but
+       ff_m40C_1v32. The lo3_split bench on one chain gives −41.1 dBc at tt
+       with the generator's lines against −52.8 dBc with bench lines, so the
+       generator's line shape sets it: both switches of a handover are fully
+       on together, and the transconductor drain's common mode steps 74 mV
+       at each handover. The driver variants run reached −43.7 dBc at best.
+   * - wiring_supply_drop, wiring_unit_spread
+     - 6.06 mV and 0.62 % at ff_m40C_1v32 against 5 mV and 0.5 % on the core
+       extracted with resistance. The other corners meet both rows. About
+       3 mV of the drop lies in the load resistor's own contact head.
+   * - lo_tspc_counter
+     - The LO generator keeps its ring of dynamic latches. The TSPC counters
+       run on the schematic missed setup or hold at ss_m40C_1v08 or the I/Q
+       skew at tt.
    * - hv_output_stage
-     - The output cascodes' drains reach 1.63 to 1.88 V above the substrate
-       at +2 dBm, above the kit models' 1.6 V drain-to-bulk bound. VDS and
-       VGS stay within 1.65 V. The sg13_hv output stage is later work.
+     - The output cascodes' drains reach 1.64 to 1.89 V above the substrate
+       at +2 dBm, above the kit models' 1.6 V drain-to-bulk bound, and the
+       vdd ESD diodes do not clamp them. VDS and VGS stay within 1.65 V. The
+       sg13_hv output stage is later work.
+   * - lo_gen_layout, bias_layout
+     - The LO generator and the bias block are not drawn yet.
 
 Other limitations are as follows. The LO generator, driver and bias are
 simulated as schematics with estimated wire loads. The noise figures are

@@ -28,7 +28,11 @@ reference device of its own length and current density, cascoded so that its
 gm does not follow the supply. Every bench that drives rf_p and rf_n loads
 each with its bond pad (90 fF) and the kit's 2 kV ESD diodes to vdd and vss
 (benches/pad.inc). The mixer core is drawn common-centroid by
-layout/mixer_core.py and simulated from its extraction.
+layout/mixer_core.py, with one degeneration resistor a transconductor unit,
+vdd and vss on TopMetal1 straps pinned at both ends and each LO line fed at
+the centre of its column, and simulated from its extraction. Its wiring is
+shown once on signoff's own extraction with resistance by the wiring bench
+(signoff/mixer_core_rc.toml, design note "Mixer core wiring").
 
 ## 1 Results
 
@@ -144,6 +148,9 @@ The other targets are as follows.
 | make duty50 | Runs the chain with a 33 % and a 50 % LO at tt and ff_m40C_1v32 on the extracted core, and writes build/duty50/summary.md |
 | make datasheet | Draws the datasheet's plots into doc/plots/ from the last sign-off run and the drawn core |
 | make lo, core, driver, startup, imbalance | Runs one bench at tt |
+| make wiring | Runs the wiring bench at tt on the core extracted with resistance |
+| make core-rc | Runs the core bench at tt and ff_85C_1v32 on the core extracted with resistance, finger by finger |
+| make lo3-split | Runs one chain with the generator's LO lines and with bench lines at every corner, and writes build/lo3_split/summary.md |
 
 ## 3 Files
 
