@@ -117,7 +117,7 @@ def test_summary_missing_run_fails(tmp_path, capsys):
     write_run(tmp_path, "tt", 50)
     target = tmp_path / "summary.md"
     assert duty50_post.main(["--summary", str(tmp_path), "tt,ff_m40C_1v32", str(target)]) == 1
-    assert "0 run folders for ff_m40C_1v32 at duty 33" in capsys.readouterr().err
+    assert "0 run folders for ff_m40C_1v32 with duty = 33" in capsys.readouterr().err
 
 
 def test_summary_unparsed_figure_fails(tmp_path, capsys):

@@ -7,23 +7,17 @@ Usage: python3 -m upmixer.duty50_post [record]
        python3 -m upmixer.duty50_post --summary RUN_FOLDER CORNERS TABLE
 """
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from upmixer import plan, spectrum, tone_post
+from upmixer import plan, run_logs, spectrum, tone_post
 
 RECORD = "duty50.dat"
 STEPS = 2
 DUTIES = (33, 50)
 FIGURES = ("cim3_dbc", "lo3_dbc", "gain_db", "out_low_dbm", "out_high_dbm")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class SummaryError(RuntimeError):
-    pass
+SummaryError = run_logs.SummaryError
 
 
 # ----------------------------------------------------------------------------
@@ -63,37 +57,11 @@ def run_figures(path):
 # ----------------------------------------------------------------------------
 
 def read_log(path):
-    """The figures printed in one post log; every expected figure must be there once."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SummaryError(f"no post log {path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match[1] in FIGURES:
-            if match[1] in found:
-                raise SummaryError(f"{path}: {match[1]} is printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise SummaryError(f"{path}: {match[1]} is not a number: {match[2]!r}") from None
-    missing = [name for name in FIGURES if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise SummaryError(f"{path}: no {', '.join(missing)}")
-    return found
+    return run_logs.read_log(path, FIGURES)
 
 
 def run_folder(root, corner, duty):
-    """The one run folder of a corner and LO mode under the bench's spec folder."""
-    bench = Path(root) / "spec" / "duty50"
-    if not bench.is_dir():
-        raise SummaryError(f"no bench folder {bench}")
-    names = {f"{corner}_duty_{duty}", f"{corner}_duty_{duty}.0"}
-    matches = [folder for folder in sorted(bench.iterdir()) if folder.is_dir() and folder.name in names]
-    if len(matches) != 1:
-        raise SummaryError(f"{len(matches)} run folders for {corner} at duty {duty} in {bench}")
-    return matches[0]
+    return run_logs.run_folder(root, "duty50", corner, "duty", duty)
 
 
 def table(results, corners):

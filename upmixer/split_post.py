@@ -7,15 +7,13 @@ Usage: python3 -m upmixer.split_post [folder]
        python3 -m upmixer.split_post --summary RUN_FOLDER CORNERS TABLE
 """
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from upmixer import lo_post, plan, spectrum
+from upmixer import lo_post, plan, run_logs, spectrum
 
 RECORD = "lo3_split.dat"
 SHAPE = "lo3_split_shape.txt"
@@ -29,11 +27,7 @@ PATHS = {"i": ("line_ip", "line_in", "line_gi"), "q": ("line_qp", "line_qn", "li
 DRAINS = {"i": ("drain_ip", "drain_in"), "q": ("drain_qp", "drain_qn")}
 FIGURES = ("out_lo3_dbc", "core_lo3_dbc", "gain_db", "out_low_dbm", "out_high_dbm",
            "crossing_drop_v", "overshoot_v", "rise_ps", "fall_ps", "drain_step_mv")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class SummaryError(RuntimeError):
-    pass
+SummaryError = run_logs.SummaryError
 
 
 # ----------------------------------------------------------------------------
@@ -169,37 +163,11 @@ def run_figures(folder):
 # ----------------------------------------------------------------------------
 
 def read_log(path):
-    """The figures printed in one post log; every expected figure must be there once."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SummaryError(f"no post log {path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match[1] in FIGURES:
-            if match[1] in found:
-                raise SummaryError(f"{path}: {match[1]} is printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise SummaryError(f"{path}: {match[1]} is not a number: {match[2]!r}") from None
-    missing = [name for name in FIGURES if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise SummaryError(f"{path}: no {', '.join(missing)}")
-    return found
+    return run_logs.read_log(path, FIGURES)
 
 
 def run_folder(root, corner, source):
-    """The one run folder of a corner and LO source under the bench's spec folder."""
-    bench = Path(root) / "spec" / "lo3_split"
-    if not bench.is_dir():
-        raise SummaryError(f"no bench folder {bench}")
-    names = {f"{corner}_generator_{source}", f"{corner}_generator_{source}.0"}
-    matches = [folder for folder in sorted(bench.iterdir()) if folder.is_dir() and folder.name in names]
-    if len(matches) != 1:
-        raise SummaryError(f"{len(matches)} run folders for {corner} with generator = {source} in {bench}")
-    return matches[0]
+    return run_logs.run_folder(root, "lo3_split", corner, "generator", source)
 
 
 def table(results, corners):

@@ -19,6 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
+from upmixer import spectrum
+
 NETLIST = "cells.spice"
 DECK = "run.sp"
 OP_RAW = "wiring_op.raw"
@@ -379,12 +381,7 @@ def main(argv=None):
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        if not np.isfinite(value):
-            print(f"wiring: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.print_figures("wiring", values)
 
 
 if __name__ == "__main__":
