@@ -139,7 +139,8 @@ corners and best-case passives at the fast ones.
 ============================
 
 Every figure of this section is from the sign-off run of CI on a clean clone
-of commit c8778c9. The limit is the specification's where the row is one of
+of commit c9b67de, with the redrawn core and the pads and ESD diodes on the
+RF outputs. The limit is the specification's where the row is one of
 its rows, and the project's own otherwise. The worst figure is the worst over
 the five corners, or over the eight mismatch samples at tt. The source column
 marks each figure as follows: extracted is the whole circuit on transistors
@@ -161,62 +162,62 @@ The following table gives the rows of the specification.
      - Source
    * - CIM3 (fLO − 3fBB) at −6 dBm output
      - ≤ −50 dBc
-     - −67.7 dBc
+     - −70.6 dBc
      - sf_85C_1v08
      - extracted
    * - Output 1 dB compression point
      - ≥ −3 dBm
-     - +1.18 dBm
-     - sf_85C_1v08
+     - +1.46 dBm
+     - ff_85C_1v32
      - extracted
    * - SSB voltage conversion gain at 100 mVpp
      - ≥ 6 dB
-     - 6.40 dB
+     - 7.20 dB
      - sf_85C_1v08
      - extracted
    * - Image rejection at −6 dBm, untrimmed
      - ≥ 35 dB
-     - 41.9 dB
+     - 42.1 dB
      - tt, sample 8
      - extracted
    * - LO feedthrough at −6 dBm, untrimmed
      - ≤ −30 dBc
-     - −37.8 dBc
-     - tt, sample 8
+     - −37.5 dBc
+     - tt, sample 7
      - extracted
    * - Supply power
      - ≤ 40 mW
-     - 38.1 mW
+     - 37.9 mW
      - tt
      - extracted
    * - Model CIM3 against transistor CIM3
      - ≤ 3 dB
-     - 1.79 dB
+     - 2.09 dB
      - tt
      - model and extracted
    * - Wanted sideband over image, typical corner
      - ≥ 20 dB
-     - 57.2 dB
+     - 58.3 dB
      - tt
      - extracted
    * - Wanted sideband over image, every corner
      - ≥ 20 dB
-     - 47.5 dB
+     - 47.6 dB
      - ss_m40C_1v08
      - extracted
    * - Reference current settled after the supply ramp
      - ≤ 2 µs
-     - 0.61 µs
+     - 0.89 µs
      - ss_m40C_1v08
      - schematic
    * - CIM3 at −6 dBm output, stretch
      - ≤ −60 dBc
-     - −67.7 dBc
+     - −70.6 dBc
      - sf_85C_1v08
      - extracted
    * - 3fLO − fBB at −6 dBm output, stretch
      - ≤ −45 dBc
-     - −36.7 dBc (missed)
+     - −37.0 dBc (missed)
      - sf_85C_1v08
      - extracted
 
@@ -234,12 +235,12 @@ the budgets that the specification's rows need.
      - Source
    * - Transconductor VDS − VDSAT, through the −1 dBm step
      - ≥ 0 V
-     - 0.089 V
+     - 0.082 V
      - sf_85C_1v08
      - extracted
    * - Largest VDS or VGS of any sg13_lv device, +5 dBm step included
      - ≤ 1.65 V
-     - 1.34 V
+     - 1.38 V
      - ff_m40C_1v32
      - extracted
    * - LO width error, four phases and two gaps
@@ -249,8 +250,8 @@ the budgets that the specification's rows need.
      - extracted
    * - Systematic I/Q skew
      - ≤ 1 ps
-     - 0.73 ps
-     - tt
+     - 2.02 ps
+     - ss_m40C_1v08
      - extracted
    * - I/Q skew
      - ≤ 5 ps
@@ -259,12 +260,12 @@ the budgets that the specification's rows need.
      - extracted
    * - Supply minus the switch gates' crossing
      - ≤ 0.15 V
-     - 0.098 V
+     - 0.095 V
      - ff_85C_1v32
      - extracted
    * - Setup slack of the line mux enables
      - ≥ 0 ps
-     - −1.09 ps (missed)
+     - −1.16 ps (missed)
      - ss_m40C_1v08
      - extracted
    * - Hold slack of the line mux enables
@@ -289,43 +290,43 @@ the budgets that the specification's rows need.
      - schematic
    * - Core CIM3 at −6 dBm, ideal LO lines
      - ≤ −50 dBc
-     - −63.2 dBc
+     - −64.8 dBc
      - sf_85C_1v08
      - core
    * - Quad switch VDS − VDSAT
      - ≥ 0 V
-     - 0.030 V
+     - 0.020 V
      - ff_85C_1v32
      - core
    * - Dump half VDS − VDSAT
      - ≥ 0 V
-     - 0.023 V
+     - 0.015 V
      - ff_85C_1v32
      - core
    * - Transconductor VDS − VDSAT, core alone
      - ≥ 0 V
-     - 0.070 V
+     - 0.069 V
      - sf_85C_1v08
      - core
    * - Output resistance of a dump half in its gap
      - ≥ 25 kΩ
-     - 12.4 kΩ (missed)
+     - 11.7 kΩ (missed)
      - tt
      - core
    * - Model CIM3 at −6 dBm output
      - ≤ −50 dBc
-     - −64.5 dBc
+     - −67.5 dBc
      - sf_85C_1v08
      - model
    * - Model image rejection at −6 dBm
      - ≥ 35 dB
-     - 45.8 dB
-     - tt, sample 2
+     - 41.9 dB
+     - tt, sample 5
      - model
    * - Model LO feedthrough at −6 dBm
      - ≤ −30 dBc
-     - −41.2 dBc
-     - tt, sample 5
+     - −41.7 dBc
+     - tt, sample 1
      - model
 
 The following table gives the whole circuit's main figures at each corner.
@@ -342,45 +343,45 @@ The following table gives the whole circuit's main figures at each corner.
      - LO feedthrough (dBc)
      - OP1dB (dBm)
    * - tt
-     - 8.85
-     - 57.2
-     - −76.6
-     - −41.0
-     - 57.8
-     - −68.5
-     - +2.16
+     - 9.77
+     - 58.3
+     - −84.1
+     - −41.5
+     - 59.0
+     - −68.0
+     - +2.29
    * - ss_m40C_1v08
-     - 8.12
-     - 47.5
-     - −70.7
-     - −40.8
+     - 9.59
+     - 47.6
+     - −75.5
+     - −41.3
      - 47.9
-     - −68.9
-     - +2.73
+     - −68.5
+     - +2.58
    * - sf_85C_1v08
-     - 6.40
-     - 55.4
-     - −67.7
-     - −36.7
-     - 55.9
-     - −72.0
-     - +1.18
+     - 7.20
+     - 56.2
+     - −70.6
+     - −37.0
+     - 56.4
+     - −70.5
+     - +1.58
    * - ff_85C_1v32
-     - 9.53
-     - 62.6
-     - −84.0
-     - −41.6
-     - 62.9
-     - −67.7
-     - +1.31
+     - 10.20
+     - 63.4
+     - −80.9
+     - −42.1
+     - 63.6
+     - −67.1
+     - +1.46
    * - ff_m40C_1v32
-     - 11.53
-     - 62.9
-     - −78.5
-     - −47.5
+     - 12.42
      - 63.7
-     - −64.2
-     - +2.36
+     - −80.0
+     - −48.5
+     - 64.0
+     - −70.0
+     - +2.48
 
 The output spectrum at tt, from the tone bench's step nearest −6 dBm, which
 is at −4.6 dBm, is the following. The tone bench reads its −6 dBm figures
@@ -399,6 +400,13 @@ corner, are the following, from the lo bench with the drawn core as load.
 
 5 Linearity against output power
 ================================
+
+The model figures in the tables and text of sections 5 to 7 are from the
+CI run of commit c8778c9, before the pads and the redrawn core, and were not
+refreshed from the run of commit c9b67de. The plots are from the run of
+commit c9b67de. In that run the model's CIM3 at −6 dBm is −73.6, −71.6, −67.5,
+−76.7 and −80.0 dBc at tt, ss_m40C_1v08, sf_85C_1v08, ff_85C_1v32 and
+ff_m40C_1v32.
 
 The model sweeps the output from −20 dBm to +6 dBm at every corner. The
 following plot gives its CIM3 and 3fLO − fBB at tt with the tone bench's
@@ -674,16 +682,59 @@ ff_85C_1v32_wcs. Every block worked at each of them. The setup slack misses
 by 1.2 ps at ss_m40C_1v08_bcs, as at ss_m40C_1v08, and the thinnest core
 margins are 9 mV for the switches and 2 mV for the dump halves at
 ff_85C_1v32_wcs. The design note "Block benches at the crossings" gives every
-figure.
+figure. They were not run again after the reference's cascodes, the pads and
+the redrawn core, so they do not cover the present bias, driver and core.
 
 10 Layout
 =========
 
 The mixer core, with both transconductors, quads, dump pairs and their rsil
-loads, is drawn common-centroid by a gdstk script. It is 543.8 µm by 133.2 µm
-(72,413 µm²), clean in the kit's KLayout DRC (antenna and density rules not
+loads, is drawn common-centroid by a gdstk script. It is 543.8 µm by 120.3 µm
+(65,398 µm²), clean in the kit's KLayout DRC (antenna and density rules not
 run) and matched in LVS, and every figure marked extracted or core above is
-simulated from its extraction with the fingers of each device merged.
+simulated from its extraction with the fingers of each device merged, the
+series segments of each resistor joined and the floating nets of the
+resistor bodies folded into their neighbours.
+
+Each transconductor unit has its own degeneration resistor, so no source
+track carries DC. vdd and vss run on TopMetal1 straps pinned at both ends,
+each load joins its output tracks beside it, and each LO line is fed at the
+centre of its own quad column through a Metal2 to Metal5 stack. The wiring
+bench, on signoff's own extraction with resistance, gives the following worst
+figures over the five corners (CI run of commit c9b67de).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - Largest drop on vdd or vss at any device
+     - ≤ 5 mV
+     - 6.05 mV (missed)
+     - ff_m40C_1v32
+   * - Source spread within one transconductor device
+     - ≤ 5 mV
+     - 3.20 mV
+     - ff_m40C_1v32
+   * - Unit current spread within one transconductor
+     - ≤ 0.5 %
+     - 0.62 % (missed)
+     - ff_m40C_1v32
+   * - Unit current of path I against path Q
+     - ≤ 0.5 %
+     - 0.001 %
+     - ff_85C_1v32
+   * - LO skew between the taps of one line
+     - ≤ 1 ps
+     - 0.08 ps
+     - ff_m40C_1v32
+   * - LO skew between the two lines of a handover
+     - ≤ 1 ps
+     - 0.57 ps
+     - ff_85C_1v32
 
 .. image:: plots/core_layout.png
 

@@ -37,66 +37,88 @@ shown once on signoff's own extraction with resistance by the wiring bench
 ## 1 Results
 
 All figures are from the sign-off run of CI (`.ci/run`, which runs `make
-check`) on a clean clone of commit c8778c9. The mixer core is the extracted
-layout with its fingers merged, and the LO generator, driver and bias are
-schematics. That run took 35 minutes on 8 cores and 185 CPU-minutes (user and
-system time of the children from `times`), against a budget of 200. The
-datasheet (doc/datasheet.rst) gives the same figures by row, with the model's.
+check`) on a clean clone of commit c9b67de, with the pads and ESD diodes on
+rf_p and rf_n. The mixer core is the redrawn layout, extracted with its
+fingers merged, and the LO generator, driver and bias are schematics. That run
+took 36 minutes on 8 cores and 176 CPU-minutes (172.7 user and 3.6 system of
+the children from `times`), against a budget of 200. The commits after it
+change documents and plots, add the make target core-rc, and move the
+summary code of the lo3_split and duty50 benches into one module and the
+wiring bench's printing into the shared helper. The tests pass on them, and
+the wiring bench's post script prints the same figures on that run's records.
+The datasheet (doc/datasheet.rst) gives the figures by row, with the model's.
 
 The whole upconverter gives the following figures in the tone bench.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| SSB gain at 100 mVpp (dB) | 8.85 | 8.12 | 6.40 | 9.53 | 11.53 | at least 6 |
-| Wanted over image at 100 mVpp (dB) | 57.2 | 47.5 | 55.4 | 62.6 | 62.9 | at least 20 |
-| CIM3 at -6 dBm (dBc) | -76.6 | -70.7 | -67.7 | -84.0 | -78.5 | at most -50 |
-| 3fLO - fBB at -6 dBm (dBc) | -41.0 | -40.8 | -36.7 | -41.6 | -47.5 | at most -45 (stretch) |
-| Output 1 dB compression (dBm) | +2.16 | +2.73 | +1.18 | +1.31 | +2.36 | at least -3 |
-| Transconductor VDS - VDSAT (V) | 0.177 | 0.098 | 0.089 | 0.237 | 0.284 | at least 0 |
-| Largest VDS or VGS (V) | 1.20 | 1.22 | 1.08 | 1.32 | 1.34 | at most 1.65 |
-| Supply power (mW) | 38.1 | | | | | at most 40 |
+| SSB gain at 100 mVpp (dB) | 9.77 | 9.59 | 7.20 | 10.20 | 12.42 | at least 6 |
+| Wanted over image at 100 mVpp (dB) | 58.3 | 47.6 | 56.2 | 63.4 | 63.7 | at least 20 |
+| CIM3 at -6 dBm (dBc) | -84.1 | -75.5 | -70.6 | -80.9 | -80.0 | at most -50 |
+| 3fLO - fBB at -6 dBm (dBc) | -41.5 | -41.3 | -37.0 | -42.1 | -48.5 | at most -45 (stretch) |
+| Output 1 dB compression (dBm) | +2.29 | +2.58 | +1.58 | +1.46 | +2.48 | at least -3 |
+| Transconductor VDS - VDSAT (V) | 0.169 | 0.091 | 0.082 | 0.228 | 0.274 | at least 0 |
+| Largest VDS or VGS (V) | 1.25 | 1.31 | 1.12 | 1.32 | 1.38 | at most 1.65 |
+| Supply power (mW) | 37.9 | | | | | at most 40 |
 
 The solver settings of the tone and imbalance benches, and their comparison
 with a reltol 1e-4, 2 ps run, are in doc/solver_settings.md. CIM3 below
--65 dBc is read with a 3.5 dB tolerance there. The eight mismatch samples of
-the imbalance bench at tt give an image rejection of 41.9 to 79.6 dB (limit at
-least 35 dB) and an LO feedthrough of -54.1 to -37.8 dBc (limit at most
--30 dBc).
+-65 dBc is read with a 3.5 dB tolerance there. That comparison was made on
+the first drawn core and was not repeated on the redrawn one. The eight
+mismatch samples of the imbalance bench at tt give an image rejection of 42.1
+to 61.6 dB (limit at least 35 dB) and an LO feedthrough of -60.3 to -37.5 dBc
+(limit at most -30 dBc).
 
 The LO generator bench, with the drawn core as its load, gives the following
 figures. Start and slack include runs with a 5 % clock duty error.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| Width error (ps) | 0.30 | 2.22 | 0.73 | 0.12 | 0.13 | at most 3 |
-| I/Q skew (ps) | 0.73 | 2.02 | 1.10 | 0.43 | 0.34 | at most 1 at tt, 5 elsewhere |
-| Crossing below vdd (V) | 0.071 | 0.050 | 0.058 | 0.098 | 0.083 | at most 0.15 |
-| Setup slack (ps) | 36.5 | -1.1 | 23.3 | 55.8 | 60.6 | at least 0 |
-| Hold slack (ps) | 7.6 | 12.3 | 11.4 | 5.3 | 5.2 | at least 0 |
+| Width error (ps) | 0.28 | 2.22 | 0.70 | 0.11 | 0.10 | at most 3 |
+| I/Q skew (ps) | 0.76 | 2.02 | 1.13 | 0.44 | 0.35 | at most 1 at tt, 5 elsewhere |
+| Crossing below vdd (V) | 0.068 | 0.047 | 0.056 | 0.095 | 0.080 | at most 0.15 |
+| Setup slack (ps) | 36.6 | -1.2 | 23.3 | 55.8 | 60.6 | at least 0 |
+| Hold slack (ps) | 7.6 | 12.2 | 11.3 | 5.3 | 5.2 | at least 0 |
 | Start from the worst state (cycles) | 1 | 1 | 1 | 1 | 1 | at most 4 |
-| LO generator power (mW) | 15.0 | 11.6 | 12.1 | 19.4 | 18.8 | |
+| LO generator power (mW) | 14.8 | 11.5 | 11.9 | 19.2 | 18.6 | |
 
 The core bench drives the extracted core with ideal LO lines at the -6 dBm
-output level of its own chain, into the real driver and balun, in three
+output level of its own chain, into the real driver, pads and balun, in three
 common-mode cases (vcm and 25 mV either side). It gives the following
 figures, the margins being the worst over the three cases.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| Core gain (dB) | -7.40 | -6.83 | -8.45 | -7.82 | -6.41 | |
-| Driver gain (dB) | 16.31 | 15.07 | 14.95 | 17.37 | 17.96 | |
-| Core CIM3 at -6 dBm (dBc) | -68.6 | -65.3 | -63.2 | -72.3 | -75.2 | at most -50 |
-| Core 3fLO - fBB (dBc) | -41.6 | -42.4 | -40.7 | -40.3 | -42.5 | |
-| Switch VDS - VDSAT (V) | 0.109 | 0.194 | 0.078 | 0.030 | 0.118 | at least 0 |
-| Dump half VDS - VDSAT (V) | 0.102 | 0.186 | 0.071 | 0.023 | 0.112 | at least 0 |
-| Transconductor VDS - VDSAT (V) | 0.177 | 0.090 | 0.070 | 0.245 | 0.302 | at least 0 |
+| Core gain (dB) | -7.15 | -6.59 | -8.33 | -7.55 | -6.00 | |
+| Driver gain (dB) | 17.00 | 16.32 | 15.66 | 17.78 | 18.46 | |
+| Core CIM3 at -6 dBm (dBc) | -70.5 | -68.2 | -64.8 | -73.3 | -76.7 | at most -50 |
+| Core 3fLO - fBB (dBc) | -42.1 | -43.2 | -41.0 | -40.7 | -43.2 | |
+| Switch VDS - VDSAT (V) | 0.101 | 0.189 | 0.073 | 0.020 | 0.107 | at least 0 |
+| Dump half VDS - VDSAT (V) | 0.095 | 0.182 | 0.066 | 0.015 | 0.102 | at least 0 |
+| Transconductor VDS - VDSAT (V) | 0.175 | 0.093 | 0.069 | 0.240 | 0.297 | at least 0 |
 
-A dump half gives 12.4 kOhm at tt against 25 kOhm, which sets 3fLO - fBB near
--41 dBc. The reference current settles within 0.15 to 0.61 us of the slower
-supply ramp (limit 2 us), and the vcm loop has 22.2 to 24.1 dB of loop gain
-and 91 to 93 degrees of phase margin over the corners. The drawn core is
-72,413 um2 (543.8 um by 133.2 um), clean in the kit's KLayout DRC and matched in
-LVS. The block benches at the crossings of the ranges are in doc/crossings.md.
+The wiring bench runs the core extracted with resistance, finger by finger,
+through an operating point and one pair of handovers. It gives the following
+figures.
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| Largest drop on vdd or vss (mV) | 3.93 | 3.81 | 2.73 | 4.34 | 6.05 | at most 5 |
+| Source spread in one device (mV) | 2.08 | 2.01 | 1.44 | 2.29 | 3.20 | at most 5 |
+| Unit current spread (%) | 0.42 | 0.49 | 0.29 | 0.39 | 0.62 | at most 0.5 |
+| I against Q current (%) | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | at most 0.5 |
+| Tap skew along a line (ps) | 0.06 | 0.07 | 0.05 | 0.05 | 0.08 | at most 1 |
+| Handover skew (ps) | 0.49 | 0.31 | 0.47 | 0.57 | 0.47 | at most 1 |
+
+A dump half gives 11.7 kOhm at tt against 25 kOhm. It no longer decides
+3fLO - fBB: the lo3_split bench on one chain gives -41.1 dBc at tt with the
+generator's lines and -52.8 dBc with bench lines (design note "3fLO - fBB of
+the LO generator against bench lines"). The reference current settles within
+0.19 to 0.89 us of the slower supply ramp (limit 2 us), and the vcm loop has
+22.2 to 24.2 dB of loop gain and 91 to 93 degrees of phase margin over the
+corners. The drawn core is 65,398 um2 (543.8 um by 120.3 um), clean in the
+kit's KLayout DRC and matched in LVS. The block benches at the crossings of
+the ranges are in doc/crossings.md, run before the pads and the redraw.
 signoff/pending lists every row still missed, with its reason, and
 doc/failures.md the causes found so far.
 
@@ -108,10 +130,9 @@ benches/model_lo.sp): the transconductors' transfer under switching, each
 path's steering from the core's short-circuit output current, the LO
 crossings, the load and driver responses, the driver's compression and the
 output noise from .noise. At tt it also runs the whole circuit on transistors
-for one step near -6 dBm, and in the CI run of commit c8778c9 its CIM3 there
-is -72.1 dBc against -73.9 dBc on transistors (extracted core), 1.8 dB apart
-(limit 3 dB). Its worst CIM3 at -6 dBm over the corners is -64.5 dBc at
-sf_85C_1v08. Its figures at every corner, its
+for one step near -6 dBm, and in the CI run of commit c9b67de its CIM3 there
+stands 2.09 dB from the transistors' (extracted core, limit 3 dB). Its worst
+CIM3 at -6 dBm over the corners is -67.5 dBc at sf_85C_1v08. Its figures at every corner, its
 LTE-20 ACLR and EVM and its noise estimate are in the datasheet
 (doc/datasheet.rst), and every figure that it prints says that it comes from
 the model. `make duty50` compares the 33 % LO with a 50 % LO on the extracted

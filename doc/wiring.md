@@ -141,5 +141,12 @@ rows.
 | core_dump_rout (kohm) | 12.2 | 9.2 | at least 25, tt only |
 
 core_dump_rout was already open before the redraw (12.36 kohm at tt) and
-stands in the pending list for the dump halves' sizing. The core bench was
-not run on the extraction with resistance.
+stands in the pending list for the dump halves' sizing.
+
+The core bench on the extraction with resistance, finger by finger, is `make
+core-rc` (benches/core_rc.toml). One run at tt and one at ff_85C_1v32 were
+started on the files of commit c9b67de and had not finished after about
+30 CPU-minutes each, so this record gives no figure from them. The CI run of
+commit c9b67de gives the capacitance-only rows at every corner: switch margin
+0.020 V, dump margin 0.015 V and core CIM3 -73.3 dBc at ff_85C_1v32, the
+thinnest corner for the margins.
