@@ -88,7 +88,9 @@ level (benches/pad.inc).
    * - diodevss_2kv, vss to pin
      - 24 fF at 1.2 V reverse, the kit's model values
    * - Total on one pin
-     - 145 fF at tt, 141 to 148 fF over the corners (AC run at 782 MHz)
+     - 145 fF at tt, 141 to 148 fF over the corners (single AC runs of the pad and both
+       diodes on one pin at 782 MHz, schematic, made outside CI while the pads
+       were designed)
 
 3 Operating conditions
 ======================

@@ -256,6 +256,18 @@ found no operating point in the imbalance bench, with NaN on the LO
 generator's nodes. A 1 Gohm shunt solves all eight and moves a latch node by
 about 0.02 mV in a 60-degree hold.
 
+### 4.8 Bench targets that could not run on a fresh clone
+
+`make tone` on a fresh clone stopped, because its configuration simulates the
+merged core netlist that only `make extracted` writes. `make core` and `make
+crossings` named the core bench in the upconverter's configuration, which does
+not hold it, and signoff refused them. The bench targets now depend on the
+merged netlist, which is rebuilt when it is missing or older than the
+layout's sources, `make core` runs the core's own configuration, and
+benches/crossings.toml names the core bench. `make tone` on a fresh clone now
+runs `make extracted` first (dry run on commit 507f288, and the netlist built
+alone in 9 s).
+
 ## 5 LO generator
 
 ### 5.1 Flip-flop output rises earlier than it falls
