@@ -196,7 +196,7 @@ def fold_floating(lines, keep):
         if capacitor(words):
             a, b = words[1], words[2]
             if a != b:
-                caps[frozenset((a, b))] += value(words[3]) if words[3][-1].isalpha() else float(words[3])
+                caps[frozenset((a, b))] += value(words[3])
         else:
             other_lines.append(" ".join(words))
     for net in floating:
@@ -255,9 +255,7 @@ def reduce(body, keep):
             resistors.append((words[0], *pins, value(found["l"]), value(found["w"])))
         else:
             rest.append(line)
-    for name, a, b, bulk, model, length, width in resistors:
-        keep = keep | {bulk}
-    joined = join_series(resistors, caps, keep)
+    joined = join_series(resistors, caps, keep | {entry[3] for entry in resistors})
     out = [f"{name} {a} {b} {bulk} {model} l={length * 1e6:.6g}u w={width * 1e6:.6g}u"
            for name, a, b, bulk, model, length, width in sorted(resistors)]
     out += rest
