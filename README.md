@@ -44,8 +44,10 @@ took 36 minutes on 8 cores and 176 CPU-minutes (172.7 user and 3.6 system of
 the children from `times`), against a budget of 200. The commits after it
 change documents and plots, add the make target core-rc, and move the
 summary code of the lo3_split and duty50 benches into one module and the
-wiring bench's printing into the shared helper. The tests pass on them, and
-the wiring bench's post script prints the same figures on that run's records.
+wiring bench's printing into the shared helper, and tidy the netlist
+reduction of layout/merge_fingers.py. The tests pass on them, the wiring
+bench's post script prints the same figures on that run's records, and the
+reduction writes the same merged netlist of the drawn core.
 The datasheet (doc/datasheet.rst) gives the figures by row, with the model's.
 
 The whole upconverter gives the following figures in the tone bench.
