@@ -19,10 +19,12 @@ import gdstk
 # degeneration is split alike into one resistor a unit, of the device's
 # length and 1/units of its width, each drawn as an odd number of equal series
 # segments. LVS merges the parallel resistors back into the schematic's one.
+# A switch is drawn as two halves of a dump half's size, so every quad column
+# holds two equal devices in each row and every LO line sees the same wiring.
 #            w (um)  l (um)  ng   units
 GM      = (1136.0, 0.5,    284, 4)
-SWITCH  = (45.0,   1.5,    12,  1)
-DUMP    = (22.5,   1.5,    6,   1)
+SWITCH  = (15.0,   0.5,    4,   2)
+DUMP    = (7.5,    0.5,    2,   1)
 
 #            w (um)  l (um)  segments
 DEGEN   = (4.0,    100.8,  5)
@@ -111,7 +113,7 @@ SPINE = 10.0          # TopMetal1 spine joining a strap's strips at each end, un
 LOAD_PAD = 10.0       # load supply end, about 100 cuts a level, 1.5 mA in under 1 mV
 FOOT_PAD = 1.6        # degeneration foot to the vss strap, 9 cuts a level, 0.19 mA in under 1 mV
 BRANCH = 2.0          # Metal3 unit source to its own degeneration, 0.19 mA, under 0.3 mV and equal for every unit
-ROOT = 4.0            # LO pin stack over both gate straps, 64 cuts a level, clear of the crossing stubs
+LANE = 0.8            # Metal3 quad source or drain lane, 0.75 mA over under 15 um, about 1 ohm
 DRAIN_JUMPERS = (64.0, 122.0, 186.4)   # centre to each group of inner drain jumpers, clear of the stubs
 
 GATE_STRAP = (-0.64, -0.18)       # poly, below the fingers
@@ -350,9 +352,11 @@ def main(out):
         sys.exit("the transconductor rows do not hold every unit")
     gm_unit = Transistor(mos(folder, "gm_unit", gm_w / gm_units, gm_l, gm_ng // gm_units))
     gm_dummy = Transistor(mos(folder, "gm_dummy", gm_w / gm_ng * DUMMY_GATES, gm_l, DUMMY_GATES))
-    switch = Transistor(mos(folder, "switch", SWITCH[0], SWITCH[1], SWITCH[2]))
-    dump = Transistor(mos(folder, "dump", DUMP[0], DUMP[1], DUMP[2]))
+    switch = Transistor(mos(folder, "switch", SWITCH[0] / SWITCH[3], SWITCH[1], SWITCH[2] // SWITCH[3]))
+    dump = Transistor(mos(folder, "dump", DUMP[0] / DUMP[3], DUMP[1], DUMP[2] // DUMP[3]))
     quad_dummy = Transistor(mos(folder, "quad_dummy", SWITCH[0] / SWITCH[2] * DUMMY_GATES, SWITCH[1], DUMMY_GATES))
+    if abs(switch.width - dump.width) > 1e-6:
+        sys.exit("a switch half and a dump half must be drawn alike")
     if DEGEN[2] % 2 == 0 or LOAD[2] != 1:
         sys.exit("a degeneration needs an odd number of segments, and a load one")
     degen_width = DEGEN[0] / gm_units
@@ -361,10 +365,16 @@ def main(out):
     load = pcell(folder, "load", "rsil", {"w": f"{LOAD[0]:g}u", "l": f"{LOAD[1]:g}u"})
 
     # rows
-    kinds = {"switch": switch, "dump": dump}
+    kinds = {"switch": (switch, SWITCH[3]), "dump": (dump, DUMP[3])}
     quad_rows = []
     for side in (1, 2):
-        devices = [(kinds[kind], (gate, source, drain)) for column in QUAD_COLUMNS for kind, gate, source, drain in column[side]]
+        devices = []
+        for column in QUAD_COLUMNS:
+            held = [(kinds[kind][0], (gate, source, drain))
+                    for kind, gate, source, drain in column[side] for _ in range(kinds[kind][1])]
+            if len(held) != 2:
+                sys.exit(f"quad column {column[0]} holds {len(held)} devices in a row, not two")
+            devices += held
         quad_rows.append(Row(devices, quad_dummy, 0, side == 1))
     quad_lower, quad_upper = quad_rows
     upper = Row([(gm_unit, nets) for nets in GM_UPPER], gm_dummy, 0, False)
@@ -423,22 +433,15 @@ def main(out):
         row.y = snap(row.y)
         places[id(row)] = row.draw((inner_x0 + inner_x1 - row.length()) / 2)
 
-    # quad columns, each a switch or two dump halves, about an empty centre column
-    slot = max(switch.width, 2 * dump.width + UNIT_GAP)
+    # quad columns, two halves each about a feed gap, around an empty centre column
+    slot = 2 * dump.width + UNIT_GAP
     pitch = slot + UNIT_GAP
-    roots = []
-    for row, side in ((quad_lower, 1), (quad_upper, 2)):
+    middles = [snap(centre + position * pitch) for position, *_ in QUAD_COLUMNS]
+    for row in (quad_lower, quad_upper):
         row.y = snap(row.y)
         lefts = [centre - 3 * pitch - slot / 2 - UNIT_GAP - quad_dummy.width]
-        for position, *devices in QUAD_COLUMNS:
-            middle_x = centre + position * pitch
-            column = devices[side - 1]
-            if len(column) == 1:
-                lefts.append(middle_x - kinds[column[0][0]].width / 2)
-            else:
-                lefts += [middle_x - UNIT_GAP / 2 - dump.width, middle_x + UNIT_GAP / 2]
-            if side == 1:
-                roots.append((column[0][1], snap(middle_x)))
+        for middle_x in middles:
+            lefts += [middle_x - UNIT_GAP / 2 - dump.width, middle_x + UNIT_GAP / 2]
         lefts.append(centre + 3 * pitch + slot / 2 + UNIT_GAP)
         places[id(row)] = row.draw(0, lefts)
     quad_x0 = centre - 3 * pitch - slot / 2 - UNIT_GAP - quad_dummy.width
@@ -496,34 +499,73 @@ def main(out):
             branch(x, BRANCH, pad_y, place["source"][1], narrow)
     vss_strap = (bars[0] - 4.0, supply_split - SUPPLY_GAP / 2)
 
-    # quad stubs: sources down to the drain tracks, drains up to the outputs
-    for row, fractions in ((quad_lower, (0.15, 0.85)), (quad_upper, (0.35, 0.65))):
-        for place in places[id(row)]:
-            width = place["x1"] - place["x0"]
-            source_x, drain_x = (snap(place["x0"] + f * width) for f in fractions)
-            net, span_y = place["source"]
-            stub(source_x, span_y, track_span(middle[(net, "quad")]))
-            net, span_y = place["drain"]
-            stub(drain_x, span_y, track_span(outs[(net, "quad")]))
-
-    # LO feeds, one per column between its two gate straps, pin at the middle
-    # A column's two dump halves share one gate strap across their gap, so a
-    # gap line loads its feed as a phase line's switch does.
+    # quad straps joined across each column's feed gap
     for row in (quad_lower, quad_upper):
-        for left, right in zip(places[id(row)], places[id(row)][1:]):
+        row_places = places[id(row)]
+        for left, right in zip(row_places[0::2], row_places[1::2]):
             if left["gate"][0] == right["gate"][0]:
                 span_y = left["gate"][1]
                 rect(METAL[2], left["gate_x"][1], span_y[0], right["gate_x"][0], span_y[1])
-    for net, x in roots:
-        low = next(place for place in places[id(quad_lower)] if place["gate"][0] == net)["gate"][1]
-        high = next(place for place in places[id(quad_upper)] if place["gate"][0] == net)["gate"][1]
-        x0, x1 = x - ROOT / 2, x + ROOT / 2
-        y0, y1 = min(low[0], high[0]), max(low[1], high[1])
-        for metal in range(2, 6):
+            for terminal in ("source", "drain"):
+                if left[terminal][0] == right[terminal][0]:
+                    span_y = left[terminal][1]
+                    rect(METAL[2], left["x1"], span_y[0], right["x0"], span_y[1])
+
+    # quad lanes: sources down to the drain tracks, drains up to the outputs
+    # A net of one column gets one Metal3 lane from its track past every strap
+    # of it. Lanes that stay on one side of the LO feed take the feed gap, the
+    # others run over the halves: a net of one half over its outer edge, a net
+    # of both halves over an inner edge.
+    feed_y = {}
+    for index, middle_x in enumerate(middles):
+        low_place, high_place = places[id(quad_lower)][2 * index:2 * index + 2], places[id(quad_upper)][2 * index:2 * index + 2]
+        feed = (low_place[0]["gate"][1][0], high_place[0]["gate"][1][1])
+        feed_y[middle_x] = feed
+        left, right = low_place[0], low_place[1]
+        lanes = {"left outer": (left["x0"], left["x0"] + LANE), "left inner": (left["x1"] - LANE, left["x1"]),
+                 "right inner": (right["x0"], right["x0"] + LANE), "right outer": (right["x1"] - LANE, right["x1"])}
+        gap_lane = (left["x1"] + 0.3, right["x0"] - 0.3)
+        straps = {}
+        for half, (low, high) in enumerate(zip(low_place, high_place)):
+            for place in (low, high):
+                for terminal in ("source", "drain"):
+                    net, span_y = place[terminal]
+                    straps.setdefault((net, terminal), []).append((half, span_y))
+        inner = ["left inner", "right inner"]
+        for (net, terminal), found in straps.items():
+            track = track_span(middle[(net, "quad")] if terminal == "source" else outs[(net, "quad")])
+            spans = [span_y for _, span_y in found] + [track]
+            low_y, high_y = min(span[0] for span in spans), max(span[1] for span in spans)
+            halves = {half for half, _ in found}
+            if high_y < feed[0] or low_y > feed[1]:
+                x0, x1 = gap_lane
+            elif halves == {0}:
+                x0, x1 = lanes["left outer"]
+            elif halves == {1}:
+                x0, x1 = lanes["right outer"]
+            else:
+                x0, x1 = lanes[inner.pop(0)]
+            rect(METAL[3], x0, low_y, x1, high_y)
+            for span_y in sorted({tuple(span_y) for _, span_y in found}):
+                vias(2, x0, span_y[0], x1, span_y[1])
+            vias(3, x0, track[0], x1, track[1])
+
+    # LO feeds, one per column in its feed gap, pin at the middle
+    # Metal2, Metal4 and Metal5 cover the column between its two gate straps.
+    # Metal3 is only in the feed gap, because the lanes cross there.
+    for index, middle_x in enumerate(middles):
+        net = QUAD_COLUMNS[index][1][0][1]
+        y0, y1 = feed_y[middle_x]
+        x0 = places[id(quad_lower)][2 * index]["gate_x"][0]
+        x1 = places[id(quad_lower)][2 * index + 1]["gate_x"][1]
+        gap_x0, gap_x1 = places[id(quad_lower)][2 * index]["x1"] + 0.3, places[id(quad_lower)][2 * index + 1]["x0"] - 0.3
+        for metal in (2, 4, 5):
             rect(METAL[metal], x0, y0, x1, y1)
-        for metal in range(2, 5):
-            vias(metal, x0, y0, x1, y1)
-        label(5, net, x, root_y)
+        rect(METAL[3], gap_x0, y0, gap_x1, y1)
+        vias(2, gap_x0, y0, gap_x1, y1)
+        vias(3, gap_x0, y0, gap_x1, y1)
+        vias(4, x0, y0, x1, y1)
+        label(5, net, middle_x, root_y)
 
     # loads, mirrored about the centre with their out ends inward
     # Each out end joins both tracks of its output right beside the load, and
