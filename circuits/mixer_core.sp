@@ -17,7 +17,7 @@ xquadi di_p di_n lo_ip lo_in gap_i out_p out_n vss quad
 xquadq dq_p dq_n lo_qn lo_qp gap_q out_p out_n vss quad
 
 * loads
-XRL1 vdd out_p vss rsil w=3u l=56.2u  $ 133 ohm, 0.2 V at 1.5 mA
-XRL2 vdd out_n vss rsil w=3u l=56.2u  $ same as XRL1
+XRL1 vdd out_p vss rsil w=5u l=94.4u  $ 132 ohm, 0.2 V at 1.5 mA, wide for 14 contacts a head
+XRL2 vdd out_n vss rsil w=5u l=94.4u  $ same as XRL1
 
 .ends mixer_core

@@ -28,7 +28,7 @@ DUMP    = (7.5,    0.5,    2,   1)
 
 #            w (um)  l (um)  segments
 DEGEN   = (4.0,    100.8,  5)
-LOAD    = (3.0,    56.2,   1)
+LOAD    = (5.0,    94.4,   1)
 
 DUMMY_GATES = 2
 
@@ -110,7 +110,7 @@ EDGE = 1.5            # guard ring to the first jumper
 SUPPLY_GAP = 2.0      # TopMetal1 between the vss strap below and the vdd strap above
 STRAP_MAX = 28.0      # TopMetal1 strip, under the 30 um that needs slits
 SPINE = 10.0          # TopMetal1 spine joining a strap's strips at each end, under the pin
-LOAD_PAD = 10.0       # load supply end, about 100 cuts a level, 1.5 mA in under 1 mV
+LOAD_PAD = 20.0       # load supply end, about 300 cuts a level, 2.2 mA at ff_m40C_1v32 in under 0.5 mV
 FOOT_PAD = 1.6        # degeneration foot to the vss strap, 9 cuts a level, 0.19 mA in under 1 mV
 BRANCH = 2.0          # Metal3 unit source to its own degeneration, 0.19 mA, under 0.3 mV and equal for every unit
 LANE = 0.8            # Metal3 quad source or drain lane, 0.75 mA over under 15 um, about 1 ohm
@@ -464,10 +464,14 @@ def main(out):
                 rect(METAL[1], left, low, ring_x1 + TAP, high)
 
     # transconductor stubs, lower row offset from the upper so no two meet
+    # Units right of the centre take every stub mirrored, as their resistors,
+    # so each unit's source track taps its strap at the same distance from its
+    # branch. Unmirrored stubs moved upper units' currents by 0.5 %.
     for row, fractions in ((upper, (0.12, 0.37, 0.62)), (lower, (0.25, 0.50, 0.87))):
         for place in places[id(row)]:
             width = place["x1"] - place["x0"]
-            gate_x, source_x, drain_x = (snap(place["x0"] + f * width) for f in fractions)
+            mirrored = (place["x0"] + place["x1"]) / 2 > centre
+            gate_x, source_x, drain_x = (snap(place["x0"] + (1 - f if mirrored else f) * width) for f in fractions)
             for terminal, x in (("gate", gate_x), ("source", source_x)):
                 net, span_y = place[terminal]
                 stub(x, span_y, track_span(shared[net]))
