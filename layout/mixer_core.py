@@ -535,20 +535,21 @@ def main(out):
                 for terminal in ("source", "drain"):
                     net, span_y = place[terminal]
                     straps.setdefault((net, terminal), []).append((half, span_y))
-        inner = ["left inner", "right inner"]
+        choices = {frozenset({0}): ["left outer", "left inner"],
+                   frozenset({1}): ["right outer", "right inner"],
+                   frozenset({0, 1}): ["left inner", "right inner"]}
         for (net, terminal), found in straps.items():
             track = track_span(middle[(net, "quad")] if terminal == "source" else outs[(net, "quad")])
             spans = [span_y for _, span_y in found] + [track]
             low_y, high_y = min(span[0] for span in spans), max(span[1] for span in spans)
-            halves = {half for half, _ in found}
-            if high_y < feed[0] or low_y > feed[1]:
+            halves = frozenset(half for half, _ in found)
+            if (high_y < feed[0] or low_y > feed[1]) and len(halves) == 2:
                 x0, x1 = gap_lane
-            elif halves == {0}:
-                x0, x1 = lanes["left outer"]
-            elif halves == {1}:
-                x0, x1 = lanes["right outer"]
             else:
-                x0, x1 = lanes[inner.pop(0)]
+                free = [lane for lane in choices[halves] if lane in lanes]
+                if not free:
+                    sys.exit(f"quad column {QUAD_COLUMNS[index][0]}: no lane left for {net}")
+                x0, x1 = lanes.pop(free[0])
             rect(METAL[3], x0, low_y, x1, high_y)
             for span_y in sorted({tuple(span_y) for _, span_y in found}):
                 vias(2, x0, span_y[0], x1, span_y[1])
