@@ -93,8 +93,8 @@ TOPVIA_SPACE = 0.42
 TOPVIA_ENCLOSURE = 0.1
 
 UNIT_GAP = 2.0        # Activ to Activ between units, wide enough for a stub
-STUB = 0.8            # Metal3 stub width
-TRACK = 0.8           # Metal4 track width
+STUB = 0.8            # Metal3 stub, at most a unit's 0.27 mA of drain current over about 2 ohm
+TRACK = 0.8           # Metal4 track, no DC on gate and source tracks, up to 1.1 mA on a drain pair, felt through gds only
 TRACK_PITCH = 1.6
 TAP = 0.6             # guard ring Activ width
 TAP_CLEAR = 1.2       # device to guard ring
@@ -556,8 +556,9 @@ def main(out):
             vias(3, x0, track[0], x1, track[1])
 
     # LO feeds, one per column in its feed gap, pin at the middle
-    # Metal2, Metal4 and Metal5 cover the column between its two gate straps.
-    # Metal3 is only in the feed gap, because the lanes cross there.
+    # Metal2, Metal4 and Metal5 cover the column between its two gate straps,
+    # sized for delay, so that both taps follow the pin within a fraction of a
+    # picosecond. Metal3 is only in the feed gap, because the lanes cross there.
     for index, middle_x in enumerate(middles):
         net = QUAD_COLUMNS[index][1][0][1]
         y0, y1 = feed_y[middle_x]
