@@ -196,6 +196,15 @@ Switches of L = 2 um left the transconductor in triode at -6 dBm. Those
 margins were read on the bench start of 4.6, so the figure is uncertain. The
 switches and dump halves are 1.5 um long.
 
+### 3.6 Dump half output resistance with the short quad
+
+With switches of 15 um by 0.5 um and dump halves of 7.5 um by 0.5 um (design
+review, F17), a dump half gives 9.45 kOhm at tt against 25 kOhm (core bench,
+short-quad core extracted, build/core_signoff), down from 11.7 kOhm. The row
+is kept as it stands. Not fixed: the quad is now sized for the LO line's
+load, and the split of 3fLO - fBB shows that the dump halves do not decide it
+(design review, F11).
+
 ## 4 Benches
 
 ### 4.1 Tone run stopped on a timestep too small
@@ -587,9 +596,9 @@ both branches now join 0.2 from the middle (build/wiring_v4_tt, 0.42 %).
 The redrawn core (commit 7f2ec40) misses two wiring rows at ff_m40C_1v32
 (wiring bench, extracted with resistance): 6.06 mV vdd drop and 0.62 % unit
 current spread, where the other four corners read at most 4.35 mV and
-0.48 %. The cold fast corner draws the most current. Not yet fixed: the vdd
-straps and load pads, and the drain tracks of the units at the row ends, need
-less resistance.
+0.48 %. The cold fast corner draws the most current. The straps, pads and
+drain tracks were taken to be the cause. Fixed by the layout of 7.14, which
+found other causes.
 
 ### 7.12 Redrawn core four times slower to simulate
 
@@ -604,6 +613,39 @@ holds 22 nets, and the core bench at tt took 330 CPU-seconds
 (`signoff sim signoff/mixer_core.toml core --corner tt` on the layout of
 commit 7f2ec40, extracted). It gave a core CIM3 of -70.5 dBc and a switch margin of
 0.101 V, against -68.8 dBc and 0.106 V on the unreduced netlist.
+
+### 7.13 LO stacks over the short quad's lanes
+
+With the switches cut to 15 um (ng = 4, 3.8 um of Activ) in the old column
+drawing, each 4 um LO stack covered the Metal3 stubs that cross the quad, so
+every LO line was shorted to the outputs and DRC failed on Via2 and Via3
+(build/core_v1_drclvs). Each switch is now drawn as two halves of a dump
+half's size about a 2 um feed gap. The feed has Metal3 only in that gap, and
+each source or drain net of a column has one Metal3 lane past all of its
+straps (commit 030eb08, DRC clean and LVS matched, build/core_v2_drclvs).
+
+### 7.14 Wiring rows on the short quad
+
+On the layout of 7.13 the wiring bench gave 5.99 mV of vdd drop and 0.57 %
+unit spread at ff_m40C_1v32, and 3.88 mV and 0.37 % at tt (build/wiring_v1,
+extracted with resistance). The operating point showed two causes.
+
+- A load's vdd terminal sat 2.6 ohm from the port, 1.9 ohm of it in the
+  load's own contact head (eight contacts of 15 ohm at w = 3 um), and the
+  load carries 2.17 mA at that corner.
+- The upper transconductor row's source stubs were not mirrored with the
+  resistors, so each upper unit's source track tapped its strap 0.07 of a unit
+  from its branch on the left of the centre and 0.33 on the right. Current
+  then ran along the shared source track between a device's units, and their
+  finger sources spread by 0.24 mV, which is 0.55 % of current at gm/ID 23.
+  The units' currents did not follow their drain voltages, so the drain
+  tracks were not the cause.
+
+Fixed: the loads are 5 um wide and 94.4 um long (the same 132 ohm, 14
+contacts a head) with 20 um supply pads, and the units right of the centre
+take every stub mirrored. The bench then gave 3.61 mV and 0.33 % at
+ff_m40C_1v32 (build/wiring_v2, commit 3f9ea6d), and every wiring row is met
+at all five corners (build/wiring_v3, commit 01eb247).
 
 ## 8 Behavioural model
 

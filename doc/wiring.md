@@ -6,8 +6,10 @@ The capacitance-only extraction that the long benches simulate shows neither
 IR drop nor RC delay, so the core's wiring is sized by hand for its DC currents
 and LO edges and shown once on signoff's own extraction with resistance. The
 core draws about 3 mA from vdd through the two loads and returns it to vss
-through the four degenerations. Each LO line drives about 135 µm² of gate,
-two switches or four dump halves.
+through the four degenerations. Each LO line drives about 15 µm² of gate,
+two switches of 15 µm by 0.5 µm or four dump halves of 7.5 µm by 0.5 µm.
+Sections 3 to 5 record the layouts drawn for the earlier quad of 45 µm by
+1.5 µm switches, and sections 6 and 7 the present one.
 
 The wiring is held to the following rows at every corner.
 
@@ -150,3 +152,88 @@ started on the files of commit c9b67de and had not finished after about
 commit c9b67de gives the capacitance-only rows at every corner: switch margin
 0.020 V, dump margin 0.015 V and core CIM3 -73.3 dBc at ff_85C_1v32, the
 thinnest corner for the margins.
+
+## 6 Core with the short quad
+
+The quad switches are 15 µm by 0.5 µm (ng = 4) and the dump halves 7.5 µm by
+0.5 µm (ng = 2), which gives each LO line a ninth of the gate of section 4.
+The layout of commit 01eb247 keeps the placement and supply wiring of section
+4 and changes the following.
+
+- Each switch is drawn as two halves of a dump half's size, so every quad
+  column holds two equal devices in each row, on either side of a 2 µm feed
+  gap. LVS and the netlist reduction merge the halves into the schematic's
+  switch.
+- Each LO line is fed in the feed gap of its own column. Metal2, Metal4 and
+  Metal5 cover the column between its two gate straps, and Metal3 only the
+  gap, because the column's source and drain lanes cross there. The pin is
+  on Metal5 at the middle of the column.
+- Each source or drain net of a column has one 0.8 µm Metal3 lane from its
+  track past all of its straps. A lane that stays on one side of the feed
+  takes the gap, and the others run over the edges of the halves.
+- The loads are w = 5 µm, l = 94.4 µm, the same 132 Ω as w = 3 µm,
+  l = 56.2 µm, so that each head has 14 contacts instead of 8. Their supply
+  pads are 20 µm long.
+- The transconductor units right of the centre take their gate, source and
+  drain stubs mirrored, as their resistors already were.
+
+The vcm replica in the bias block still holds eight loads of w = 3 µm,
+l = 56.2 µm. Its resistance equals the drawn load's at the typical corner,
+but it no longer carries the drawn structure (design review, F19).
+
+The layout was run with `signoff sim signoff/mixer_core_rc.toml wiring
+--corner CORNER` (extracted layout with resistance, build/wiring_v3). The
+following table gives its figures. Every row is met at every corner.
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| vdd drop (mV) | 2.34 | 2.26 | 1.62 | 2.59 | 3.61 | 5 |
+| vss drop (mV) | 1.89 | 1.82 | 1.31 | 2.09 | 2.92 | 5 |
+| Source spread, path I (mV) | 2.00 | 1.93 | 1.39 | 2.22 | 3.09 | 5 |
+| Source spread, path Q (mV) | 2.00 | 1.93 | 1.39 | 2.22 | 3.08 | 5 |
+| Unit current spread, path I (%) | 0.16 | 0.19 | 0.10 | 0.15 | 0.26 | 0.5 |
+| Unit current spread, path Q (%) | 0.21 | 0.25 | 0.14 | 0.20 | 0.33 | 0.5 |
+| I against Q current (%) | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | 0.5 |
+| Tap skew, worst line (ps) | 0.035 | 0.034 | 0.035 | 0.035 | 0.035 | 1 |
+| Handover skew (ps) | 0.058 | 0.057 | 0.058 | 0.065 | 0.062 | 1 |
+| Latest tap (ps) | 0.21 | 0.21 | 0.21 | 0.22 | 0.21 |  |
+
+The smaller gate cuts the latest tap from about 0.9 ps to 0.2 ps and the
+handover skew from about 0.5 ps to 0.06 ps. A load's vdd terminal now sits
+1.3 Ω from the shared strap node at ff_m40C_1v32, of which about 1.1 Ω is
+its contact head. The quad redraw alone (commit 030eb08, build/wiring_v1)
+gave 5.99 mV and 0.57 % at ff_m40C_1v32, and the causes are in the design
+failures, 7.14.
+
+## 7 Core bench on the short quad
+
+The core bench was run on the capacitance-only merged extraction of the
+layout of section 6 (`make extracted`, then `signoff run
+signoff/mixer_core.toml`, build/core_signoff, commit 01eb247 with comment
+changes only in the layout script). That run is DRC clean, matches in LVS and
+catches the dump fault. The following table gives the core rows and the
+bench's other figures.
+
+| Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
+|---|---|---|---|---|---|---|
+| core_cim3 (dBc) | -70.2 | -67.7 | -62.4 | -73.3 | -77.8 | at most -50 |
+| core_switch, switch VDS - VDSAT (V) | 0.154 | 0.251 | 0.130 | 0.067 | 0.155 | at least 0 |
+| core_dump, dump half VDS - VDSAT (V) | 0.149 | 0.244 | 0.122 | 0.062 | 0.152 | at least 0 |
+| core_vds_margin, transconductor VDS - VDSAT (V) | 0.123 | 0.026 | 0.022 | 0.198 | 0.235 | at least 0 |
+| core_dump_rout (kohm) | 9.45 | 10.5 | 12.6 | 7.15 | 6.30 | at least 25, tt only |
+| Core gain (dB) | -7.24 | -6.65 | -8.49 | -7.67 | -6.10 |  |
+| Driver gain (dB) | 17.00 | 16.32 | 15.66 | 17.78 | 18.45 |  |
+| Core 3fLO - fBB (dBc) | -48.4 | -52.4 | -48.8 | -44.6 | -46.8 |  |
+
+Every row is met but core_dump_rout, which falls from 11.7 kohm to 9.45 kohm
+at tt with the shorter dump halves and stays in the pending list. Against the
+CI run of commit c9b67de on the long quad, the switch and dump margins at
+ff_85C_1v32 grow from 0.020 and 0.015 V to 0.067 and 0.062 V, and the core's
+3fLO - fBB at tt improves from -42.1 to -48.4 dBc, while the transconductor
+margin falls from 0.093 to 0.026 V at ss_m40C_1v08 and from 0.069 to 0.022 V
+at sf_85C_1v08, the thinnest figures of the core.
+
+The core bench on the extraction with resistance, finger by finger, was
+started on the same layout with `signoff sim benches/core_rc.toml core
+--corner tt,ff_85C_1v32 -j 2 --out build/core_rc`.
+
