@@ -466,7 +466,8 @@ def main(out):
     # transconductor stubs, lower row offset from the upper so no two meet
     # Units right of the centre take every stub mirrored, as their resistors,
     # so each unit's source track taps its strap at the same distance from its
-    # branch. Unmirrored stubs moved upper units' currents by 0.5 %.
+    # branch. With the stubs unmirrored, current ran along the shared source
+    # track from one unit to another.
     for row, fractions in ((upper, (0.12, 0.37, 0.62)), (lower, (0.25, 0.50, 0.87))):
         for place in places[id(row)]:
             width = place["x1"] - place["x0"]
