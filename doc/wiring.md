@@ -177,6 +177,11 @@ The layout of commit 01eb247 keeps the placement and supply wiring of section
 - The transconductor units right of the centre take their gate, source and
   drain stubs mirrored, as their resistors already were.
 
+The output tracks stop just past the quad array and are now 72.4 µm long.
+The drain tracks keep the full 543.8 µm of the core, because they also serve
+the transconductor units along both rows, and each LO feed stays between the
+two gate straps of its column.
+
 The vcm replica in the bias block still holds eight loads of w = 3 µm,
 l = 56.2 µm. Its resistance equals the drawn load's at the typical corner,
 but it no longer carries the drawn structure (design review, F19).
