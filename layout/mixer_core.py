@@ -23,8 +23,8 @@ import gdstk
 # holds two equal devices in each row and every LO line sees the same wiring.
 #            w (um)  l (um)  ng   units
 GM      = (1136.0, 0.5,    284, 4)
-SWITCH  = (15.0,   0.5,    4,   2)
-DUMP    = (7.5,    0.5,    2,   1)
+SWITCH  = (30.0,   1.0,    8,   2)
+DUMP    = (15.0,   1.0,    4,   1)
 
 #            w (um)  l (um)  segments
 DEGEN   = (4.0,    100.8,  5)

@@ -22,11 +22,12 @@ DEGENERATION_V = VDD / 9
 
 # switches and dump halves
 # W/L of 30 holds the switch margin at ff_85C_1v32 and the transconductor's
-# headroom at sf_85C_1v08. The gate is the shortest that keeps LO feedthrough
-# in every mismatch sample, because the line load sets the LO generator's
-# edges and 3fLO - fBB. The dump halves' rout falls below its floor.
-SWITCH_DENSITY = 50.0
-SWITCH_LENGTH_UM = 0.5
+# headroom at sf_85C_1v08. The gate area is the least that keeps LO
+# feedthrough in every mismatch sample with margin, because the line load
+# sets the LO generator's edges and 3fLO - fBB. The dump halves' rout falls
+# below its floor.
+SWITCH_DENSITY = 25.0
+SWITCH_LENGTH_UM = 1.0
 SWITCH_FINGER_UM = 3.75
 SWITCH_VDS, SWITCH_VSB = 0.55, 0.45
 DUMP_ROUT_MIN_OHM = 25e3
