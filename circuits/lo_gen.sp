@@ -68,10 +68,10 @@ XM3 m   ckb y   vss sg13_lv_nmos w=4u  l=0.13u ng=1
 XM4 m   ck  y   vdd sg13_lv_pmos w=6u  l=0.13u ng=1
 XM5 a   m   vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XM6 a   m   vss vss sg13_lv_nmos w=5u  l=0.13u ng=1
-XM7 b   a   vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-XM8 b   a   vss vss sg13_lv_nmos w=24u l=0.13u ng=6
-XM9 out b   vdd vdd sg13_lv_pmos w=138u l=0.13u ng=23
-XM10 out b  vss vss sg13_lv_nmos w=36u l=0.13u ng=9
+XM7 b   a   vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2
+XM8 b   a   vss vss sg13_lv_nmos w=8u  l=0.13u ng=2
+XM9 out b   vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XM10 out b  vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 .ends line_mux
 
 * ----------------------------------------------------------------------------
