@@ -9,9 +9,9 @@
 .param t3    = {1/(3*782e6)}
 .param edge  = 25p
 
-* The latches' dynamic nodes float at DC. With 1 Tohm per node the operating
+* The counter's dynamic nodes float at DC. With 1 Tohm per node the operating
 * point failed in three of eight mismatch samples at tt, and with 1 Gohm it
-* solves. 1 nA/V moves a latch node by about 0.02 mV in a 60-degree hold.
+* solves. 1 nA/V moves a dynamic node by about 0.02 mV in a 60-degree hold.
 .option rshunt=1e9
 
 * supply, shared by the IP and the balun centre tap
@@ -19,14 +19,17 @@ Vdd vdd 0 {vdd}
 
 xdut bbi_p bbi_n bbq_p bbq_n vcm ck3i_p ck3i_n ck3q_p ck3q_n rf_p rf_n vdd 0 upconverter
 
-* start state of the ring
+* start state of the counter
 * Slot 0 starts asserted, which holds lo_ip and lo_qp high at the operating
 * point, so both transconductors conduct from the start. From the default
 * operating point path I had no line high and its gm drain discharged, and
 * switching then kicked vcm up by 0.1 V, which took about 200 ns to settle.
-.ic v(xdut.xlo.r0)={vdd} v(xdut.xlo.en0_b)=0
-.ic v(xdut.xlo.r1)=0     v(xdut.xlo.en120_b)={vdd}
-.ic v(xdut.xlo.r2)=0     v(xdut.xlo.en240_b)={vdd}
+.ic v(xdut.xlo.s0)={vdd}  v(xdut.xlo.en0_b)=0
+.ic v(xdut.xlo.s120)=0    v(xdut.xlo.en120_b)={vdd}
+.ic v(xdut.xlo.s240)=0    v(xdut.xlo.en240_b)={vdd}
+.ic v(xdut.xlo.s60)={vdd} v(xdut.xlo.en60_b)=0      v(xdut.xlo.xh60.b)=0
+.ic v(xdut.xlo.s180)=0    v(xdut.xlo.en180_b)={vdd} v(xdut.xlo.xh180.b)={vdd}
+.ic v(xdut.xlo.s300)=0    v(xdut.xlo.en300_b)={vdd} v(xdut.xlo.xh300.b)={vdd}
 
 * 3xLO clocks through 100 ohm, ck3q a quarter period late
 * Each negative clock is its positive one inverted, with the same timing.

@@ -14,9 +14,9 @@
 .param start1  = 0
 .param start2  = 0
 
-* The latches' dynamic nodes float at DC. With 1 Tohm per node the operating
+* The counter's dynamic nodes float at DC. With 1 Tohm per node the operating
 * point failed in three of eight mismatch samples at tt, and with 1 Gohm it
-* solves. 1 nA/V moves a latch node by about 0.02 mV in a 60-degree hold.
+* solves. 1 nA/V moves a dynamic node by about 0.02 mV in a 60-degree hold.
 .option rshunt=1e9
 
 * ----------------------------------------------------------------------------
@@ -72,7 +72,12 @@ Cw_qn  lo_qn 0 10f
 Cw_gi  gap_i 0 10f
 Cw_gq  gap_q 0 10f
 
-* start state of the ring's three slave latches, 1 for an asserted slot
-.ic v(xlo.r0)={start0*vdd} v(xlo.en0_b)={(1-start0)*vdd}
-.ic v(xlo.r1)={start1*vdd} v(xlo.en120_b)={(1-start1)*vdd}
-.ic v(xlo.r2)={start2*vdd} v(xlo.en240_b)={(1-start2)*vdd}
+* start state of the counter's three flip-flops, 1 for an asserted slot
+* The halves evaluate while ck3i_p is low, as it is at the operating point,
+* so each starts as a copy of its flip-flop with its precharged node to match.
+.ic v(xlo.s0)={start0*vdd}   v(xlo.en0_b)={(1-start0)*vdd}
+.ic v(xlo.s120)={start1*vdd} v(xlo.en120_b)={(1-start1)*vdd}
+.ic v(xlo.s240)={start2*vdd} v(xlo.en240_b)={(1-start2)*vdd}
+.ic v(xlo.s60)={start0*vdd}  v(xlo.en60_b)={(1-start0)*vdd}  v(xlo.xh60.b)={(1-start0)*vdd}
+.ic v(xlo.s180)={start1*vdd} v(xlo.en180_b)={(1-start1)*vdd} v(xlo.xh180.b)={(1-start1)*vdd}
+.ic v(xlo.s300)={start2*vdd} v(xlo.en300_b)={(1-start2)*vdd} v(xlo.xh300.b)={(1-start2)*vdd}

@@ -1,4 +1,4 @@
-lo generator on the mixer core, started from every ring state
+lo generator on the mixer core, started from every counter state
 * ----------------------------------------------------------------------------
 * lo.sp  LO generator bench on the mixer core load
 * ----------------------------------------------------------------------------
@@ -9,7 +9,7 @@ lo generator on the mixer core, started from every ring state
 * Runs
 * ----------------------------------------------------------------------------
 
-* One run per start state of the ring, each five LO periods long. States 000,
+* One run per start state of the counter, each five LO periods long. States 000,
 * 111, 100 and 010 run on the nominal clocks, 110 and 011 on +5 % and 101 and
 * 001 on -5 % duty error. upmixer.lo_post reads the eight waveform files.
 .control

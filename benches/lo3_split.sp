@@ -104,10 +104,13 @@ Rg_qn g_qn lo_qn {r_product}
 Rg_gi g_gi gap_i {r_product}
 Rg_gq g_gq gap_q {r_product}
 
-* start state of the ring, slot 0 asserted as in the whole-circuit benches
-.ic v(xlo.r0)={vdd} v(xlo.en0_b)=0
-.ic v(xlo.r1)=0     v(xlo.en120_b)={vdd}
-.ic v(xlo.r2)=0     v(xlo.en240_b)={vdd}
+* start state of the counter, slot 0 asserted as in the whole-circuit benches
+.ic v(xlo.s0)={vdd}  v(xlo.en0_b)=0
+.ic v(xlo.s120)=0    v(xlo.en120_b)={vdd}
+.ic v(xlo.s240)=0    v(xlo.en240_b)={vdd}
+.ic v(xlo.s60)={vdd} v(xlo.en60_b)=0      v(xlo.xh60.b)=0
+.ic v(xlo.s180)=0    v(xlo.en180_b)={vdd} v(xlo.xh180.b)={vdd}
+.ic v(xlo.s300)=0    v(xlo.en300_b)={vdd} v(xlo.xh300.b)={vdd}
 
 * ----------------------------------------------------------------------------
 * Bench lines

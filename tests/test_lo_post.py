@@ -128,6 +128,21 @@ def test_start_cycles_known_answer():
     assert result["start_cycles"] == 3
 
 
+def test_start_after_doubled_handover():
+    # Path I starts late. Before its first lo_ip both phases hand over to
+    # gap_i 1 ps apart, so the interval ahead of that gap is garbled, and the
+    # pattern counts as right from the lo_ip that follows the gap.
+    waves = run()
+    late = run(first_cycle=1)
+    time = waves["time"]
+    for name in ("v(lo_ip)", "v(lo_in)", "v(gap_i)"):
+        waves[name] = late[name]
+    waves["v(lo_ip)"] = np.maximum(waves["v(lo_ip)"], trapezoid(time, T / 3, 5 * T / 6))
+    waves["v(lo_in)"] = np.maximum(waves["v(lo_in)"], trapezoid(time, T / 2, 5 * T / 6 - 1e-12))
+    waves["v(gap_i)"] = np.maximum(waves["v(gap_i)"], trapezoid(time, 5 * T / 6, T))
+    assert lo_post.settle_time(waves, VDD) == pytest.approx(T, abs=2e-12)
+
+
 def test_start_never_right():
     waves = run()
     waves["v(lo_qn)"] = np.zeros_like(waves["time"])

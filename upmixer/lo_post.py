@@ -21,7 +21,7 @@ HANDOVER_FLOOR = 0.25
 BAND_V = 0.005
 PATTERN_TOLERANCE = 0.5
 
-# runs by start state of the ring; the first four on nominal clocks, the rest with duty error
+# runs by start state of the counter; the first four on nominal clocks, the rest with duty error
 RUNS = ("000", "111", "100", "010", "110", "011", "101", "001")
 NOMINAL_RUNS = ("000", "111", "100", "010")
 POWER_RUN = "000"
@@ -245,6 +245,10 @@ def settle_time(waves, vdd):
             if not right:
                 break
             good_from = index
+        # What follows a gap depends on the phase before it, so a gap whose
+        # predecessor is not known to be right cannot start the pattern.
+        if good_from is not None and kind(items[good_from][0]) == "gap":
+            good_from = good_from + 1 if good_from + 1 < len(items) else None
         if good_from is None:
             return None
         starts.append(items[good_from][1])
