@@ -13,6 +13,7 @@
 .param start0  = 0
 .param start1  = 0
 .param start2  = 0
+.param halves  = 0
 
 * The counter's dynamic nodes float at DC. With 1 Tohm per node the operating
 * point failed in three of eight mismatch samples at tt, and with 1 Gohm it
@@ -73,11 +74,15 @@ Cw_gi  gap_i 0 10f
 Cw_gq  gap_q 0 10f
 
 * start state of the counter's three flip-flops, 1 for an asserted slot
-* The halves evaluate while ck3i_p is low, as it is at the operating point,
-* so each starts as a copy of its flip-flop with its precharged node to match.
+* The halves evaluate while ck3i_p is low, as it is at the operating point.
+* They start as copies of their flip-flops, or with halves = 1 asserted,
+* which is the one state a half can hold against a flip-flop at that point.
+.param h0 = {max(start0, halves)}
+.param h1 = {max(start1, halves)}
+.param h2 = {max(start2, halves)}
 .ic v(xlo.s0)={start0*vdd}   v(xlo.en0_b)={(1-start0)*vdd}
 .ic v(xlo.s120)={start1*vdd} v(xlo.en120_b)={(1-start1)*vdd}
 .ic v(xlo.s240)={start2*vdd} v(xlo.en240_b)={(1-start2)*vdd}
-.ic v(xlo.s60)={start0*vdd}  v(xlo.en60_b)={(1-start0)*vdd}  v(xlo.xh60.b)={(1-start0)*vdd}
-.ic v(xlo.s180)={start1*vdd} v(xlo.en180_b)={(1-start1)*vdd} v(xlo.xh180.b)={(1-start1)*vdd}
-.ic v(xlo.s300)={start2*vdd} v(xlo.en300_b)={(1-start2)*vdd} v(xlo.xh300.b)={(1-start2)*vdd}
+.ic v(xlo.s60)={h0*vdd}      v(xlo.en60_b)={(1-h0)*vdd}  v(xlo.xh60.b)={(1-h0)*vdd}
+.ic v(xlo.s180)={h1*vdd}     v(xlo.en180_b)={(1-h1)*vdd} v(xlo.xh180.b)={(1-h1)*vdd}
+.ic v(xlo.s300)={h2*vdd}     v(xlo.en300_b)={(1-h2)*vdd} v(xlo.xh300.b)={(1-h2)*vdd}

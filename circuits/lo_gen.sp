@@ -20,9 +20,9 @@ XM1 out in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XM2 out in vss vss sg13_lv_nmos w=8u  l=0.13u ng=2
 .ends inv_clock
 
-* Same size as in the latch ring it replaced. The pins' 100 ohm source sees
-* this gate beside the select receiver, and a larger one moved the select
-* clocks' edges and the lines' crossing.
+* The pins' 100 ohm source sees this gate beside the select receiver, so its
+* size and its load move the select clocks' edges and the lines' crossing
+* (Design failures, 5.24).
 .subckt inv_logic in out vdd vss
 XM1 out in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
 XM2 out in vss vss sg13_lv_nmos w=12u l=0.13u ng=2
