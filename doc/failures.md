@@ -383,7 +383,9 @@ corners keep 23 to 61 ps. Three sizings were run: an OR from the latches'
 dynamic nodes, which slowed two latches by about 10 degrees, a 1 um NAND,
 95 ps late at that corner, and a NAND wider than the present 6 um and 8 um,
 which gave -4.7 ps. Not fixed. A start gate merged into the first latch's
-clocked stage would take one gate delay out of that path.
+clocked stage would take one gate delay out of that path. Fixed by the
+TSPC counter of 5.18, whose start gate works in the first flip-flop's
+transparent phase and adds nothing to the clock-to-enable delay.
 
 ### 5.14 Line shape sets 3fLO - fBB
 
@@ -478,7 +480,108 @@ which the bench counts as enable changes (setup -111 ps). The design was not
 kept, and the generator of commit 329fac1 stays in place. Not fixed. The
 counter's slots need about 40 ps less delay at ss_m40C_1v08, the line
 drivers about 2.6 mW less power at tt, and the I and Q loads on the slots
-matched to 1 ps.
+matched to 1 ps. The counter of 5.18 settles its
+enables in time at every corner.
+
+### 5.18 TSPC counter with half copies
+
+The latch ring was replaced by three TSPC flip-flops clocked by lg_in, which
+rises with ck3i_p, and three evaluating halves of the same flip-flop clocked
+by lg_ip, which copy each slot 60 LO degrees later. The first flip-flop
+takes NOR(s0, s120) in its clocked first stage, which brings every one of
+the eight states to a single asserted slot within two clocks. Each slot
+drives its enable through a static inverter of 24 um and 12 um, as in the
+ring. The Q receivers carry MOS gate area equal to the counter's clock
+gates. The entries 5.19 to 5.25 were met while it was sized.
+
+The lo bench, which starts the duty-error runs with every half asserted,
+gave the figures below (schematic blocks, line driver with an 8 um and 8 um
+middle stage and a 32 um and 32 um last stage, commit 77bd562).
+
+| Corner | Width error (ps) | Skew (ps) | Crossing (V) | Setup (ps) | Hold (ps) | Start (cycles) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.46 | 0.56 | 0.151 | 48.6 | 14.4 | 1 | 9.0 |
+| ss_m40C_1v08 | 1.41 | 1.75 | 0.083 | 14.9 | 28.0 | 2 | 7.0 |
+| sf_85C_1v08 | 0.75 | 0.80 | 0.168 | 41.9 | 18.0 | 2 | 7.2 |
+| ff_85C_1v32 | 0.33 | 0.25 | 0.272 | 65.1 | 9.0 | 1 | 11.6 |
+| ff_m40C_1v32 | 0.39 | 0.25 | 0.210 | 67.9 | 9.3 | 1 | 11.4 |
+
+The generator has 147 transistors against 130 with the ring, 60 of them in
+the line muxes, and draws 9.0 mW at tt against 7.2 mW with the ring on the
+same line driver (lo bench at tt, schematic). The crossing misses its
+0.15 V at four corners (5.24).
+
+### 5.19 Enable dips with 16 um enable drivers
+
+With enable drivers of 16 um and 8 um and each flip-flop taking the enable
+of the one before it, a Q mux joining its node m to an enable at the
+opposite level pulled en180_b down by 0.12 V at tt, and it recovered over
+about 100 ps. The bench counts such a dip as an enable change, so
+setup read -455 ps at tt and -27 ps at ss_m40C_1v08 (lo bench, schematic,
+uncommitted tree of branch wt-tspc). The drivers are now 24 um and 12 um.
+
+### 5.20 Flip-flops fed from the halves
+
+Each flip-flop was then fed from the half before it (en60_b for slot 120),
+whose enable holds still across the flip-flop's edge. At ss_m40C_1v08 that
+enable settled about 125 ps after its select edge, which left the
+flip-flop's first stage about 40 ps of its low phase, and node a reached only 0.6 V. The
+counter stopped (lo bench, ss_m40C_1v08, schematic, uncommitted tree,
+width error 1066 ps, no right pattern). The flip-flops take the enable of
+the flip-flop before them again, and the weak 2 um pull-down of node a
+keeps that enable's rise just after the edge from cutting the discharge of
+node b.
+
+### 5.21 Node a pulled down by the discharge of node b
+
+With the input device next to node b in the second stage, node a fell from
+1.2 V to 0.68 V while b discharged at ss_m40C_1v08, through the input
+device's gate-channel capacitance, and the slow tail of b made en120_b
+settle 40 ps after the Q select edge (scratch run of the lo bench's +5 %
+duty case, schematic). The clock device now sits next to the output in the
+second and third stages, so the input device's drain stays at vss.
+
+### 5.22 Precharge too weak with a 5 % duty error
+
+With precharge devices of 4 um and a 16 um second stage, node b did not
+reach vdd within the 45 % low phase at ss_m40C_1v08 with +5 % duty error,
+and the rising enables settled up to 254 ps after the I select edge (setup
+-146 ps, lo bench, schematic, uncommitted tree). The precharge devices are
+now 8 um. The same run gave hold of -1.5 ps at tt, because the halves'
+enables rose 4 ps after the release edge. The halves' last pull-down is now
+8 um, against 12 um in the flip-flops.
+
+### 5.23 Systematic skew from unequal clock loads
+
+The Q receivers' dummy gate area had not followed the resized counter, and
+the skew read 1.21 ps at tt. Equal gate area gave 0.60 ps, and the same
+receivers without dummies gave 2.33 ps (lo bench at tt, schematic,
+uncommitted tree).
+
+### 5.24 Crossing moved by the counter's clock load
+
+On the same line driver, the ring gives crossings 0.142 V below vdd at tt,
+0.165 V at sf_85C_1v08 and 0.256 V at ff_85C_1v32, and the counter 0.151,
+0.168 and 0.272 V (lo bench, schematic, commit 18656e3 for the ring and
+d6cc44a for the counter). The counter's receivers drive about 120 um and
+84 um of clock gate, against about 54 um in the ring. Through the pins'
+100 ohm, their input capacitance changed the pins' edges, and cki_n fell
+0.8 ps closer to the rise of cki_p (scratch run at tt, schematic). Three
+variants were run at tt: receivers of 32 um and 16 um (0.1504 V), of 24 um
+and 12 um (0.1510 V), and gate area added on lg_ip to match lg_in
+(0.1520 V). Not fixed. The line driver misses 0.15 V at sf_85C_1v08 and
+ff_85C_1v32 with the ring too, so the crossing is to be set when the line
+driver is sized on this counter.
+
+### 5.25 Start taken from a garbled gap
+
+The lo bench read a start of 6 cycles, the value for a run that is never
+right, in the 111 run at ss_m40C_1v08 although the pattern was right from
+1.27 ns. Both phases of path I handed over to gap_i within 1 ps, and the
+gap after them was judged against that garbled interval, so the pattern
+was taken to start at the gap and the quadrature check from there failed.
+A gap no longer starts the pattern, because what follows it depends on the
+phase before it, and the phase after it does (upmixer/lo_post.py).
 
 ## 6 Whole circuit
 
