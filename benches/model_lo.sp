@@ -6,10 +6,10 @@ model_lo: LO lines, steering and transfer of the mixer core for the model
 
 .include "lo.inc"
 
-* The ring starts from state 100 (start0 = 1 from the model bench), which holds
-* lo_ip and lo_qp high at the operating point, so both transconductors conduct
-* from the start and vcm is not kicked. It has the right pattern within one LO
-* period at every corner (lo bench), and the last of eight is measured.
+* The counter starts from state 100 (start0 = 1 from the model bench), which
+* holds lo_ip and lo_qp high at the operating point, so both transconductors
+* conduct from the start and vcm is not kicked. It has the right pattern within
+* one LO period at every corner (lo bench), and the last of eight is measured.
 *
 * The core outputs are held at vdd - vdd/6, the load drop that the bias loop
 * sets, and the clamps' current is the core's short-circuit output current.
