@@ -558,20 +558,23 @@ the skew read 1.21 ps at tt. Equal gate area gave 0.60 ps, and the same
 receivers without dummies gave 2.33 ps (lo bench at tt, schematic,
 uncommitted tree).
 
-### 5.24 Crossing moved by the counter's clock load
+### 5.24 Crossing moved by the counter
 
 On the same line driver, the ring gives crossings 0.142 V below vdd at tt,
 0.165 V at sf_85C_1v08 and 0.256 V at ff_85C_1v32, and the counter 0.151,
 0.168 and 0.272 V (lo bench, schematic, commit 18656e3 for the ring and
-d6cc44a for the counter). The counter's receivers drive about 120 um and
-84 um of clock gate, against about 54 um in the ring. Through the pins'
-100 ohm, their input capacitance changed the pins' edges, and cki_n fell
-0.8 ps closer to the rise of cki_p (scratch run at tt, schematic). Three
-variants were run at tt: receivers of 32 um and 16 um (0.1504 V), of 24 um
-and 12 um (0.1510 V), and gate area added on lg_ip to match lg_in
-(0.1520 V). Not fixed. The line driver misses 0.15 V at sf_85C_1v08 and
-ff_85C_1v32 with the ring too, so the crossing is to be set when the line
-driver is sized on this counter.
+d6cc44a for the counter). Every handover moved by about the same amount.
+The counter's receivers sit on the pins beside the select receivers and
+drive about 120 um and 84 um of clock gate, against about 54 um in the
+ring, and with the counter cki_n fell 0.8 ps closer to the rise of cki_p
+(scratch run at tt, schematic). Four variants were run at tt: receivers of
+32 um and 16 um (0.1504 V), of 24 um and 12 um (0.1510 V), gate area added
+on lg_ip to match lg_in (0.1520 V), and clock devices about a quarter
+narrower (0.1524 V, with setup down to 9.4 ps at ss_m40C_1v08). None
+brought the crossing back, and the load does not move it in one direction.
+Not fixed. The line driver misses 0.15 V at sf_85C_1v08 and ff_85C_1v32
+with the ring too, so the crossing is to be set when the line driver is
+sized on this counter.
 
 ### 5.25 Start taken from a garbled gap
 
