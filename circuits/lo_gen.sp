@@ -24,8 +24,8 @@ XM2 out in vss vss sg13_lv_nmos w=8u  l=0.13u ng=2
 * size and its load move the select clocks' edges and the lines' crossing
 * (Design failures, 5.24).
 .subckt inv_logic in out vdd vss
-XM1 out in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
-XM2 out in vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XM1 out in vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 $ drives up to 122 um of clock gate, 36 um on each pin
+XM2 out in vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ same as XM1
 .ends inv_logic
 
 * TSPC flip-flop on the rising edge of ck, q = NOT(d) and qb = d
@@ -51,14 +51,14 @@ XM2  x2 d2 x1  vdd sg13_lv_pmos w=6u  l=0.13u ng=1 $ same as XM1
 XM3  a  ck x2  vdd sg13_lv_pmos w=6u  l=0.13u ng=1 $ same as XM1
 XM4  a  d1 vss vss sg13_lv_nmos w=2u  l=0.13u ng=1 $ as XM3 of tspc_dff
 XM5  a  d2 vss vss sg13_lv_nmos w=2u  l=0.13u ng=1 $ same as XM4
-XM6  b  ck vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2 $ as in tspc_dff from here on
-XM7  b  ck y   vss sg13_lv_nmos w=16u l=0.13u ng=4
-XM8  y  a  vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-XM9  q  b  vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-XM10 q  ck z   vss sg13_lv_nmos w=12u l=0.13u ng=3
-XM11 z  b  vss vss sg13_lv_nmos w=12u l=0.13u ng=3
-XM12 qb q  vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
-XM13 qb q  vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XM6  b  ck vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2 $ as XM4 of tspc_dff
+XM7  b  ck y   vss sg13_lv_nmos w=16u l=0.13u ng=4 $ as XM5 of tspc_dff
+XM8  y  a  vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ as XM6 of tspc_dff
+XM9  q  b  vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ as XM7 of tspc_dff
+XM10 q  ck z   vss sg13_lv_nmos w=12u l=0.13u ng=3 $ as XM8 of tspc_dff
+XM11 z  b  vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ as XM9 of tspc_dff
+XM12 qb q  vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 $ as XM10 of tspc_dff
+XM13 qb q  vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ as XM11 of tspc_dff
 .ends tspc_nor
 
 * evaluating half of tspc_dff, q = a while ck is high, held while it is low
