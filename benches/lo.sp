@@ -9,9 +9,9 @@ lo generator on the mixer core, started from every counter state
 * Runs
 * ----------------------------------------------------------------------------
 
-* One run per start state of the counter, each five LO periods long. States 000,
-* 111, 100 and 010 run on the nominal clocks with the halves as copies, and
-* 110 and 011 on +5 % and 101 and 001 on -5 % duty error with every half
+* One run per start state of the counter, each five LO periods long. States
+* 000, 111, 100 and 010 run on the nominal clocks with the halves as copies,
+* and 110 and 011 on +5 % and 101 and 001 on -5 % duty error with every half
 * asserted. upmixer.lo_post reads the eight waveform files.
 .control
 set wr_singlescale
