@@ -240,5 +240,8 @@ at sf_85C_1v08, the thinnest figures of the core.
 
 The core bench on the extraction with resistance, finger by finger, was
 started on the same layout with `signoff sim benches/core_rc.toml core
---corner tt,ff_85C_1v32 -j 2 --out build/core_rc`.
+--corner tt,ff_85C_1v32 -j 2 --out build/core_rc`. After 51 CPU-minutes at
+each corner neither run had finished its first common-mode case, so this
+record gives no figure from it and the capacitance-only figures above stand
+alone. The runs were left going under the bench's 240-minute time-out.
 
