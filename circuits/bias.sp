@@ -45,15 +45,15 @@ XM7  pgate kick  ngate vss sg13_lv_nmos w=8u   l=0.5u ng=2 $ off once kick falls
 * share of one load. The loop holds the replica's degeneration drop at vdd/9,
 * so the core current is that voltage over rsil, and the load drop is vdd/6
 * by the ratio of the rsil loads to the degenerations.
-XR2  vdd   rl1   vss   rsil w=3u l=56.2u                  $ eight loads in series, I/4 on 8 R gives the 2 I R drop
-XR3  rl1   rl2   vss   rsil w=3u l=56.2u                  $ same as XR2
-XR4  rl2   rl3   vss   rsil w=3u l=56.2u                  $ same as XR2
-XR5  rl3   rl4   vss   rsil w=3u l=56.2u                  $ same as XR2
-XR6  rl4   rl5   vss   rsil w=3u l=56.2u                  $ same as XR2
-XR7  rl5   rl6   vss   rsil w=3u l=56.2u                  $ same as XR2
-XR8  rl6   rl7   vss   rsil w=3u l=56.2u                  $ same as XR2
-XR9  rl7   rload vss   rsil w=3u l=56.2u                  $ same as XR2
-XM8  rload vdd   rsw   vss sg13_lv_nmos w=11.25u l=1.5u ng=3 $ a quarter switch, gate at vdd
+XR2  vdd   rl1   vss   rsil w=5u l=94.4u                  $ eight loads in series, I/4 on 8 R gives the 2 I R drop
+XR3  rl1   rl2   vss   rsil w=5u l=94.4u                  $ same as XR2
+XR4  rl2   rl3   vss   rsil w=5u l=94.4u                  $ same as XR2
+XR5  rl3   rl4   vss   rsil w=5u l=94.4u                  $ same as XR2
+XR6  rl4   rl5   vss   rsil w=5u l=94.4u                  $ same as XR2
+XR7  rl5   rl6   vss   rsil w=5u l=94.4u                  $ same as XR2
+XR8  rl6   rl7   vss   rsil w=5u l=94.4u                  $ same as XR2
+XR9  rl7   rload vss   rsil w=5u l=94.4u                  $ same as XR2
+XM8  rload vdd   rsw   vss sg13_lv_nmos w=7.5u l=1u ng=2    $ a quarter switch, gate at vdd
 XM9  rsw   vcm   svcm  vss sg13_lv_nmos w=284u l=0.5u ng=71 $ a quarter transconductor device
 XR10 svcm  deg1  vss   rsil w=4u l=100.8u                  $ four degenerations in series
 XR11 deg1  deg2  vss   rsil w=4u l=100.8u                  $ same as XR10

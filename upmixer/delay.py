@@ -131,6 +131,7 @@ def bench_first_run():
     """The lo bench's first run alone (ring state 000, nominal clocks)."""
     text = BENCH.read_text().split("\n", 1)[1]
     text = text.replace('"../circuits/', f'"{CIRCUITS}/')
+    text = text.replace('.include "lo.inc"', f'.include "{BENCH.parent}/lo.inc"')
     head, found, _ = text.partition("alterparam start0 = 1")
     if not found:
         raise SizingError("lo.sp has no second run to cut off")

@@ -196,14 +196,31 @@ Switches of L = 2 um left the transconductor in triode at -6 dBm. Those
 margins were read on the bench start of 4.6, so the figure is uncertain. The
 switches and dump halves are 1.5 um long.
 
-### 3.6 Dump half output resistance with the short quad
+### 3.6 Dump half output resistance with the shorter quad
 
 With switches of 15 um by 0.5 um and dump halves of 7.5 um by 0.5 um (design
 review, F17), a dump half gives 9.45 kOhm at tt against 25 kOhm (core bench,
-short-quad core extracted, build/core_signoff), down from 11.7 kOhm. The row
-is kept as it stands. Not fixed: the quad is now sized for the LO line's
-load, and the split of 3fLO - fBB shows that the dump halves do not decide it
-(design review, F11).
+short-quad core extracted, build/core_signoff of that tree), down from
+11.7 kOhm. With the 30 um by 1 um switches and 15 um by 1 um halves of 3.7 it
+gives 10.8 kOhm at tt (core bench, extracted core, build/core_q30). The row is
+kept as it stands. Not fixed: the quad is now sized for LO feedthrough and the
+LO line's load, and the split of 3fLO - fBB shows that the dump halves do not
+decide it (design review, F11).
+
+### 3.7 LO feedthrough of -30.4 dBc with the short quad
+
+With the short quad of 3.6, the imbalance bench gave an LO feedthrough of
+-30.4 dBc in the worst of eight mismatch samples at tt, against -30 dBc
+(schematic, TSPC counter, build/imbalance_tt of that tree). A VT offset
+between the two switches on one transconductor drain moves the drain by the
+offset from one phase to the next, and the drain's capacitance of about 1 pF
+turns that step into an LO-rate current. At 15 um by 0.5 um the offset's
+sigma is three times that of the 45 um by 1.5 um switches, which gave
+-39.8 dBc worst in the design review's samples. The switches are now 30 um by
+1 um and the dump halves 15 um by 1 um, a quarter of the old gate area and
+four times the short one. The imbalance bench then gave -39.2 dBc worst and
+43.3 dB of image rejection (extracted core, eight samples at tt,
+build/imbalance_q30, line drivers not yet resized).
 
 ## 4 Benches
 

@@ -153,12 +153,12 @@ commit c9b67de gives the capacitance-only rows at every corner: switch margin
 0.020 V, dump margin 0.015 V and core CIM3 -73.3 dBc at ff_85C_1v32, the
 thinnest corner for the margins.
 
-## 6 Core with the short quad
+## 6 Core with the smaller quad
 
-The quad switches are 15 µm by 0.5 µm (ng = 4) and the dump halves 7.5 µm by
-0.5 µm (ng = 2), which gives each LO line a ninth of the gate of section 4.
-The layout of commit 01eb247 keeps the placement and supply wiring of section
-4 and changes the following.
+The quad switches are 30 µm by 1 µm (ng = 8) and the dump halves 15 µm by
+1 µm (ng = 4), which gives each LO line 4/9 of the gate of section 4. The
+layout keeps the placement and supply wiring of section 4 and changes the
+following.
 
 - Each switch is drawn as two halves of a dump half's size, so every quad
   column holds two equal devices in each row, on either side of a 2 µm feed
@@ -173,75 +173,72 @@ The layout of commit 01eb247 keeps the placement and supply wiring of section
   takes the gap, and the others run over the edges of the halves.
 - The loads are w = 5 µm, l = 94.4 µm, the same 132 Ω as w = 3 µm,
   l = 56.2 µm, so that each head has 14 contacts instead of 8. Their supply
-  pads are 20 µm long.
+  pads are 20 µm long. The vcm replica in the bias block carries eight loads
+  of the same shape and a quarter switch of the same length.
 - The transconductor units right of the centre take their gate, source and
   drain stubs mirrored, as their resistors already were.
 
-The output tracks stop just past the quad array and are now 72.4 µm long.
-The drain tracks keep the full 543.8 µm of the core, because they also serve
-the transconductor units along both rows, and each LO feed stays between the
-two gate straps of its column.
-
-The vcm replica in the bias block still holds eight loads of w = 3 µm,
-l = 56.2 µm. Its resistance equals the drawn load's at the typical corner,
-but it no longer carries the drawn structure (design review, F19).
+The layout was first drawn with switches of 15 µm by 0.5 µm (design review,
+F17), and the wiring rows were closed on it (build/wiring_v3 of that tree,
+3.61 mV and 0.33 % at ff_m40C_1v32). That quad gave too much LO feedthrough
+(design failures, 3.7), and the same script with the 30 µm by 1 µm devices
+is DRC clean and matches in LVS with no other change. The output tracks stop
+just past the quad array and are 72.4 µm long. The drain tracks keep the full
+543.8 µm of the core, because they also serve the transconductor units along
+both rows.
 
 The layout was run with `signoff sim signoff/mixer_core_rc.toml wiring
---corner CORNER` (extracted layout with resistance, build/wiring_v3). The
+--corner CORNER` (extracted layout with resistance, build/wiring_q30). The
 following table gives its figures. Every row is met at every corner.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| vdd drop (mV) | 2.34 | 2.26 | 1.62 | 2.59 | 3.61 | 5 |
-| vss drop (mV) | 1.89 | 1.82 | 1.31 | 2.09 | 2.92 | 5 |
-| Source spread, path I (mV) | 2.00 | 1.93 | 1.39 | 2.22 | 3.09 | 5 |
-| Source spread, path Q (mV) | 2.00 | 1.93 | 1.39 | 2.22 | 3.08 | 5 |
-| Unit current spread, path I (%) | 0.16 | 0.19 | 0.10 | 0.15 | 0.26 | 0.5 |
-| Unit current spread, path Q (%) | 0.21 | 0.25 | 0.14 | 0.20 | 0.33 | 0.5 |
+| vdd drop (mV) | 2.36 | 2.29 | 1.64 | 2.61 | 3.64 | 5 |
+| vss drop (mV) | 1.91 | 1.85 | 1.32 | 2.11 | 2.94 | 5 |
+| Source spread, path I (mV) | 2.03 | 1.96 | 1.41 | 2.24 | 3.12 | 5 |
+| Source spread, path Q (mV) | 2.02 | 1.96 | 1.40 | 2.23 | 3.11 | 5 |
+| Unit current spread, path I (%) | 0.18 | 0.20 | 0.12 | 0.16 | 0.28 | 0.5 |
+| Unit current spread, path Q (%) | 0.24 | 0.28 | 0.17 | 0.22 | 0.37 | 0.5 |
 | I against Q current (%) | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | 0.5 |
-| Tap skew, worst line (ps) | 0.035 | 0.034 | 0.035 | 0.035 | 0.035 | 1 |
-| Handover skew (ps) | 0.058 | 0.057 | 0.058 | 0.065 | 0.062 | 1 |
-| Latest tap (ps) | 0.21 | 0.21 | 0.21 | 0.22 | 0.21 |  |
+| Tap skew, worst line (ps) | 0.038 | 0.035 | 0.051 | 0.067 | 0.035 | 1 |
+| Handover skew (ps) | 0.10 | 0.08 | 0.16 | 0.23 | 0.09 | 1 |
+| Latest tap (ps) | 0.35 | 0.32 | 0.44 | 0.51 | 0.34 |  |
 
-The smaller gate cuts the latest tap from about 0.9 ps to 0.2 ps and the
-handover skew from about 0.5 ps to 0.06 ps. A load's vdd terminal now sits
-1.3 Ω from the shared strap node at ff_m40C_1v32, of which about 1.1 Ω is
-its contact head. The quad redraw alone (commit 030eb08, build/wiring_v1)
-gave 5.99 mV and 0.57 % at ff_m40C_1v32, and the causes are in the design
-failures, 7.14.
+A load's vdd terminal sits 1.3 Ω from the shared strap node at ff_m40C_1v32,
+of which about 1.1 Ω is its contact head. The causes of the two rows that
+missed at ff_m40C_1v32 before are in the design failures, 7.14.
 
-## 7 Core bench on the short quad
+## 7 Core bench on the smaller quad
 
 The core bench was run on the capacitance-only merged extraction of the
-layout of section 6 (`make extracted`, then `signoff run
-signoff/mixer_core.toml`, build/core_signoff, commit 01eb247 with comment
-changes only in the layout script). That run is DRC clean, matches in LVS and
-catches the dump fault. The following table gives the core rows and the
-bench's other figures.
+layout of section 6 (`make extracted`, then `signoff sim
+signoff/mixer_core.toml core` at every corner, build/core_q30). The following
+table gives the core rows and the bench's other figures.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| core_cim3 (dBc) | -70.2 | -67.7 | -62.4 | -73.3 | -77.8 | at most -50 |
-| core_switch, switch VDS - VDSAT (V) | 0.154 | 0.251 | 0.130 | 0.067 | 0.155 | at least 0 |
-| core_dump, dump half VDS - VDSAT (V) | 0.149 | 0.244 | 0.122 | 0.062 | 0.152 | at least 0 |
-| core_vds_margin, transconductor VDS - VDSAT (V) | 0.123 | 0.026 | 0.022 | 0.198 | 0.235 | at least 0 |
-| core_dump_rout (kohm) | 9.45 | 10.5 | 12.6 | 7.15 | 6.30 | at least 25, tt only |
-| Core gain (dB) | -7.24 | -6.65 | -8.49 | -7.67 | -6.10 |  |
+| core_cim3 (dBc) | -70.3 | -68.1 | -63.3 | -73.7 | -77.5 | at most -50 |
+| core_switch, switch VDS - VDSAT (V) | 0.116 | 0.206 | 0.090 | 0.033 | 0.120 | at least 0 |
+| core_dump, dump half VDS - VDSAT (V) | 0.110 | 0.200 | 0.082 | 0.027 | 0.115 | at least 0 |
+| core_vds_margin, transconductor VDS - VDSAT (V) | 0.160 | 0.074 | 0.054 | 0.228 | 0.281 | at least 0 |
+| core_dump_rout (kohm) | 10.8 | 11.2 | 14.6 | 8.06 | 6.99 | at least 25, tt only |
+| Core gain (dB) | -7.25 | -6.64 | -8.54 | -7.69 | -6.06 |  |
 | Driver gain (dB) | 17.00 | 16.32 | 15.66 | 17.78 | 18.45 |  |
-| Core 3fLO - fBB (dBc) | -48.4 | -52.4 | -48.8 | -44.6 | -46.8 |  |
+| Core 3fLO - fBB (dBc) | -47.4 | -48.0 | -45.8 | -46.0 | -48.8 |  |
 
-Every row is met but core_dump_rout, which falls from 11.7 kohm to 9.45 kohm
-at tt with the shorter dump halves and stays in the pending list. Against the
-CI run of commit c9b67de on the long quad, the switch and dump margins at
-ff_85C_1v32 grow from 0.020 and 0.015 V to 0.067 and 0.062 V, and the core's
-3fLO - fBB at tt improves from -42.1 to -48.4 dBc, while the transconductor
-margin falls from 0.093 to 0.026 V at ss_m40C_1v08 and from 0.069 to 0.022 V
-at sf_85C_1v08, the thinnest figures of the core.
+Every row is met but core_dump_rout, which stays in the pending list. Against
+the CI run of commit c9b67de on the long quad, the switch and dump margins at
+ff_85C_1v32 grow from 0.020 and 0.015 V to 0.033 and 0.027 V, and the core's
+3fLO - fBB with ideal lines improves from -42.1 to -47.4 dBc at tt. The short
+quad of 15 µm by 0.5 µm had left the transconductor only 0.022 V at
+sf_85C_1v08 (build/core_signoff of that tree), and the 1 µm switches give
+0.054 V.
 
 The core bench on the extraction with resistance, finger by finger, was
-started on the same layout with `signoff sim benches/core_rc.toml core
+started on the short-quad layout with `signoff sim benches/core_rc.toml core
 --corner tt,ff_85C_1v32 -j 2 --out build/core_rc`. After 51 CPU-minutes at
-each corner neither run had finished its first common-mode case, so this
-record gives no figure from it and the capacitance-only figures above stand
-alone. The runs were left going under the bench's 240-minute time-out.
-
+each corner neither run had finished its first of three common-mode cases,
+and the runs were stopped when the quad changed. This record therefore gives
+no figure from the resistance extraction, and the capacitance-only figures
+above stand alone. The drops and skews that the resistance adds are the
+wiring bench's rows above.
