@@ -87,21 +87,23 @@ XM2 vss in vss vss sg13_lv_nmos w=60u l=0.13u ng=15 $ XM2 and XM5 of the halves
 .ends half_clock_load
 
 * out = NOT(x) while ck is high, NOT(y) while ckb is high
-* The last stage's pull-up is four times as wide as its pull-down, so lines
-* rise before they fall (make before break). Each width spans one rise and one fall
-* of this same cell, so the skew does not move it. Stage widths scale with the
-* switch gate area; python3 -m upmixer.sizing_lo derives them.
+* Each width spans one rise and one fall of this same cell, so the skew does
+* not move it. The middle stage's pull-down is wider than its pull-up, so a
+* line rises before its neighbour falls, and the last stage drives equally
+* both ways, so lines rise and fall alike. The mux and first stage stay as
+* the counter's enables were timed with them. python3 -m upmixer.sizing_lo
+* derives the last two stages.
 .subckt line_mux x y ck ckb out vdd vss
-XM1 m   ck  x   vss sg13_lv_nmos w=4u  l=0.13u ng=1
-XM2 m   ckb x   vdd sg13_lv_pmos w=6u  l=0.13u ng=1
-XM3 m   ckb y   vss sg13_lv_nmos w=4u  l=0.13u ng=1
-XM4 m   ck  y   vdd sg13_lv_pmos w=6u  l=0.13u ng=1
-XM5 a   m   vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-XM6 a   m   vss vss sg13_lv_nmos w=5u  l=0.13u ng=1
-XM7 b   a   vdd vdd sg13_lv_pmos w=8u  l=0.13u ng=2
-XM8 b   a   vss vss sg13_lv_nmos w=8u  l=0.13u ng=2
-XM9 out b   vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XM10 out b  vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+XM1 m   ck  x   vss sg13_lv_nmos w=4u  l=0.13u ng=1   $ mux, the enables' only load here
+XM2 m   ckb x   vdd sg13_lv_pmos w=6u  l=0.13u ng=1   $ same
+XM3 m   ckb y   vss sg13_lv_nmos w=4u  l=0.13u ng=1   $ same
+XM4 m   ck  y   vdd sg13_lv_pmos w=6u  l=0.13u ng=1   $ same
+XM5 a   m   vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   $ balanced, the only load on m
+XM6 a   m   vss vss sg13_lv_nmos w=5u  l=0.13u ng=1   $ same
+XM7 b   a   vdd vdd sg13_lv_pmos w=20u l=0.13u ng=3   $ 44 um in all, so a settles within a 60-degree gap at ss
+XM8 b   a   vss vss sg13_lv_nmos w=24u l=0.13u ng=6   $ rise leads fall, crossing 0.11 V below vdd at ff_85C_1v32
+XM9 out b   vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16  $ rise within 62 ps at ss_m40C_1v08 into two 30 um x 1 um gates
+XM10 out b  vss vss sg13_lv_nmos w=40u l=0.13u ng=10  $ drive equal to the pull-up at tt
 .ends line_mux
 
 * ----------------------------------------------------------------------------

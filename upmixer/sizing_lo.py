@@ -9,13 +9,22 @@ import sys
 from upmixer import delay, kit, plan
 
 CIRCUITS = kit.ROOT / "circuits"
+MIDDLE_STAGE = re.compile(r"^XM\d+ +b +a +\S+ +\S+ +sg13_lv_(pmos|nmos) +w=([\d.]+)u", re.M)
 
-# Lines rising in 78 ps at ss_m40C_1v08 held every width within 2.3 ps there
-# (lo bench, schematic), so the last stage is sized for that edge.
+# The last stage is sized for its rise into two 30 um x 1 um switch gates at
+# the slow corner, and its pull-down for the same drive as its pull-up at tt.
+# The middle stage's edge limits that rise, which moves by only 6 ps from 14
+# to 17 fingers, so a wider last stage buys little edge for its power.
 EDGE_CORNER = "ss_m40C_1v08"
-RISE_TARGET_PS = 80.0
-PULL_DOWN_RATIO = 4
+RISE_TARGET_PS = 62.0
+PULL_DOWN_RATIO = 2.4
 FINGER_RANGE = (8, 48)
+
+# The middle stage's pull-down is wider than its pull-up, so each line rises
+# before its neighbour falls. These shares put the deepest crossing, at
+# ff_85C_1v32, 0.105 V below vdd in the lo bench (schematic).
+MIDDLE_PULL_UP_SHARE = 5 / 24
+MIDDLE_PULL_DOWN_SHARE = 3 / 5
 WINDOW_CORNERS = ("tt", "ss_m40C_1v08", "ff_m40C_1v32")
 
 
@@ -48,7 +57,7 @@ def pull_down_for(pull_up_um):
 
 def last_stage():
     """Smallest pull-up, in whole fingers, whose line rises within the target
-    at the slow corner, and the pull-down a quarter of it."""
+    at the slow corner, and the pull-down of equal drive at tt."""
     finger = delay.FINGER_UM["pmos"]
     rise = {}
 
@@ -71,6 +80,19 @@ def last_stage():
     return width, pull_down_for(width), rise_ps(high)
 
 
+def middle_stage(pull_up_um, pull_down_um):
+    """Middle stage in whole microns, as shares of the last stage."""
+    return round(pull_up_um * MIDDLE_PULL_UP_SHARE), round(pull_down_um * MIDDLE_PULL_DOWN_SHARE)
+
+
+def held_middle_stage(text):
+    start, end = delay.line_mux_block(text)
+    widths = {kind: float(width) for kind, width in MIDDLE_STAGE.findall(text[start:end])}
+    if set(widths) != {"pmos", "nmos"}:
+        raise kit.SimulationError("lo_gen.sp has no line_mux middle stage with one pull-up and one pull-down")
+    return widths
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     gates = switch_gates()
@@ -82,9 +104,15 @@ def main(argv=None):
     pull_up, pull_down, rise = last_stage()
     print(f"\nLine driver last stage at {EDGE_CORNER}: pull-up {pull_up:g} um, pull-down {pull_down:g} um, "
           f"rise {rise:.1f} ps (target {RISE_TARGET_PS:g} ps)")
-    held = delay.final_stage((CIRCUITS / "lo_gen.sp").read_text())
-    print(f"lo_gen.sp holds pull-up {held['pmos']:g} um, pull-down {held['nmos']:g} um")
-    agree = held["pmos"] == pull_up and held["nmos"] == pull_down
+    middle_up, middle_down = middle_stage(pull_up, pull_down)
+    print(f"Line driver middle stage: pull-up {middle_up:g} um, pull-down {middle_down:g} um")
+    text = (CIRCUITS / "lo_gen.sp").read_text()
+    held = delay.final_stage(text)
+    held_middle = held_middle_stage(text)
+    print(f"lo_gen.sp holds last stage {held['pmos']:g} um and {held['nmos']:g} um, "
+          f"middle stage {held_middle['pmos']:g} um and {held_middle['nmos']:g} um")
+    agree = (held["pmos"] == pull_up and held["nmos"] == pull_down
+             and held_middle["pmos"] == middle_up and held_middle["nmos"] == middle_down)
 
     window_ps = 1e12 / plan.F_LO / 12
     print(f"\nEnable changes after the I select edge, against the {window_ps:.0f} ps to the next Q select edge")
