@@ -701,9 +701,10 @@ resistor bodies folded into their neighbours.
 Each transconductor unit has its own degeneration resistor, so no source
 track carries DC. vdd and vss run on TopMetal1 straps pinned at both ends,
 each load joins its output tracks beside it, and each LO line is fed at the
-centre of its own quad column through a Metal2 to Metal5 stack. The wiring
-bench, on signoff's own extraction with resistance, gives the following worst
-figures over the five corners (CI run of commit c9b67de).
+centre of its own quad column through a Metal2, Metal4 and Metal5 stack. The
+wiring bench, on signoff's own extraction with resistance, gives the following
+worst figures over the five corners (signoff sim of the wiring bench at every
+corner on the layout with 30 µm by 1 µm switches, build/wiring_q30).
 
 .. list-table::
    :header-rows: 1
@@ -715,27 +716,27 @@ figures over the five corners (CI run of commit c9b67de).
      - Corner
    * - Largest drop on vdd or vss at any device
      - ≤ 5 mV
-     - 6.05 mV (missed)
+     - 3.64 mV
      - ff_m40C_1v32
    * - Source spread within one transconductor device
      - ≤ 5 mV
-     - 3.20 mV
+     - 3.12 mV
      - ff_m40C_1v32
    * - Unit current spread within one transconductor
      - ≤ 0.5 %
-     - 0.62 % (missed)
+     - 0.37 %
      - ff_m40C_1v32
    * - Unit current of path I against path Q
      - ≤ 0.5 %
      - 0.001 %
-     - ff_85C_1v32
+     - ss_m40C_1v08
    * - LO skew between the taps of one line
      - ≤ 1 ps
-     - 0.08 ps
-     - ff_m40C_1v32
+     - 0.07 ps
+     - ff_85C_1v32
    * - LO skew between the two lines of a handover
      - ≤ 1 ps
-     - 0.57 ps
+     - 0.23 ps
      - ff_85C_1v32
 
 .. image:: plots/core_layout.png
@@ -751,30 +752,19 @@ The following rows stay open in signoff/pending, each with its best figure.
 
    * - Row
      - State
-   * - lo_setup
-     - −1.09 ps of setup slack at ss_m40C_1v08 with a 5 % clock duty error,
-       from the first ring latch behind the start gate. Three sizings of the
-       start gate were run, best −1.1 ps, and the ring still starts in one
-       cycle at every corner.
    * - core_dump_rout
-     - 11.7 kΩ a dump half at tt against 25 kΩ (core bench, redrawn core).
-       Five sizings were run, best 15.3 kΩ, which left the chain gain at
-       5.8 dB. It no longer decides 3fLO − fBB (see lo3_stretch).
+     - 10.8 kΩ a dump half at tt against 25 kΩ (core bench, extracted core
+       with 30 µm by 1 µm switches). The sizings run reached 15.3 kΩ at best,
+       which left the chain gain at 5.8 dB. It does not decide 3fLO − fBB
+       (see lo3_stretch).
    * - lo3_stretch
-     - 3fLO − fBB misses the stretch −45 dBc at every corner but
-       ff_m40C_1v32. The lo3_split bench on one chain gives −41.1 dBc at tt
-       with the generator's lines against −52.8 dBc with bench lines, so the
-       generator's line shape sets it: both switches of a handover are fully
-       on together, and the transconductor drain's common mode steps 74 mV
-       at each handover. The driver variants run reached −43.7 dBc at best.
-   * - wiring_supply_drop, wiring_unit_spread
-     - 6.06 mV and 0.62 % at ff_m40C_1v32 against 5 mV and 0.5 % on the core
-       extracted with resistance. The other corners meet both rows. About
-       3 mV of the drop lies in the load resistor's own contact head.
-   * - lo_tspc_counter
-     - The LO generator keeps its ring of dynamic latches. The TSPC counters
-       run on the schematic missed setup or hold at ss_m40C_1v08 or the I/Q
-       skew at tt.
+     - 3fLO − fBB misses the stretch −45 dBc at sf_85C_1v08, at −43.3 dBc
+       in a single tone run on the extracted core before the CI run. With
+       the quad cut to 30 µm by 1 µm and the line drivers sized for it, the
+       lines still cross within 0.04 to 0.1 V of vdd at the slow and hot
+       corners, where the two switches of a handover stay on together.
+       The line drivers run are in the design failures, 5.14 to 5.16 and
+       5.26 to 5.28.
    * - hv_output_stage
      - The output cascodes' drains reach 1.64 to 1.89 V above the substrate
        at +2 dBm, above the kit models' 1.6 V drain-to-bulk bound, and the
@@ -782,6 +772,8 @@ The following rows stay open in signoff/pending, each with its best figure.
        sg13_hv output stage is later work.
    * - lo_gen_layout, bias_layout
      - The LO generator and the bias block are not drawn yet.
+   * - coil
+     - The tuned load with its coil is later work.
 
 Other limitations are as follows. The LO generator, driver and bias are
 simulated as schematics with estimated wire loads. The noise figures are

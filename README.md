@@ -20,8 +20,11 @@ Every LO line is a transmission-gate mux selected by its path's 3xLO clocks,
 followed by three inverters. Each handover has one rising and one falling line
 set off by the same clock edge through identical stages, so every width is the
 spacing of two clock edges over P/N skew, supply and temperature. The mux
-inputs come from a self-starting ring of six latches and only have to hold
-still around the select edges. A loop in the bias block holds the drop across
+inputs come from a self-starting divide-by-three of TSPC flip-flops, with a
+half-latch copy of each slot 60 LO degrees later, and only have to hold still
+around the select edges. The quad switches are 30 µm by 1 µm, the least gate
+that keeps LO feedthrough in every mismatch sample, because the LO lines'
+gate load sets the generator's edges and 3fLO − fBB. A loop in the bias block holds the drop across
 a replica's rsil degeneration at vdd/9, so the core current is a voltage over
 rsil and the load drop is vdd/6 by the rsil ratio. The driver is biased from a
 reference device of its own length and current density, cascoded so that its
