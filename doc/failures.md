@@ -595,6 +595,77 @@ was taken to start at the gap and the quadrature check from there failed.
 A gap no longer starts the pattern, because what follows it depends on the
 phase before it, and the phase after it does (upmixer/lo_post.py).
 
+### 5.26 Line driver for the 30 um x 1 um quad
+
+Each LO line now drives two switch gates of 30 um x 1 um, four times the
+gate of the 15 um x 0.5 um quad, and the 8 um and 8 um middle stage and
+32 um and 32 um last stage left the crossing over 0.15 V at four corners.
+The mux and first stage were kept, so the enables see the mux input that
+the counter was timed with. The middle stage is 21 um and 23 um, its strong
+pull-down making each line rise before its neighbour falls, and the last
+stage is 96 um and 40 um, equal drive both ways at tt. The lo bench gave
+the figures below (schematic blocks, commit of this entry, runs build/lo_e
+at ff_85C_1v32 and build/lo_e2 at the other corners).
+
+| Corner | Width error (ps) | Skew (ps) | Crossing (V) | Setup (ps) | Hold (ps) | Start (cycles) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.60 | 0.86 | 0.078 | 48.5 | 14.3 | 2 | 13.0 |
+| ss_m40C_1v08 | 2.22 | 2.19 | 0.048 | 14.8 | 28.0 | 2 | 10.1 |
+| sf_85C_1v08 | 1.18 | 1.08 | 0.065 | 41.9 | 18.0 | 2 | 10.5 |
+| ff_85C_1v32 | 0.42 | 0.26 | 0.122 | 65.1 | 9.0 | 1 | 17.0 |
+| ff_m40C_1v32 | 0.43 | 0.29 | 0.102 | 67.9 | 9.3 | 1 | 16.7 |
+
+Every LO row is met at every corner. In the lo3_split bench (schematic
+core), 3fLO - fBB at the balun output is -51.7, -45.6 and -46.7 dBc at
+tt, sf_85C_1v08 and ss_m40C_1v08 (build/split_e_CORNER), within the
+-45 dBc of the stretch row. The tone bench, which gives that row's figure,
+was not run with this driver (5.28, and 3fLO - fBB of the LO generator
+against bench lines). The entries 5.27 and 5.28 were met while it was sized.
+
+### 5.27 Gaps 10 ps narrow with an 88 um middle stage
+
+A middle stage of 48 um and 40 um and a last stage of 192 um and 80 um
+overloaded the 10 um and 5 um first stage, whose output did not settle
+within a 60-degree gap at ss_m40C_1v08, as in 5.10. The gaps came out
+202 to 205 ps wide against 213 ps (width error 12.0 ps, skew 3.8 ps), the
+gap's handovers crossed 0.21 V below vdd and the phases' 0.08 V (lo bench,
+schematic, build/lo_a). The driver drew 22.4 mW at ff_85C_1v32, because its
+own gate and drain capacitance is as large as the switch gates. The middle
+stage was cut to 44 um in all and the last stage to 136 um.
+
+### 5.28 Crossing against 3fLO - fBB
+
+With the last stage at 96 um and 40 um, three middle stages were run in
+the lo bench (schematic) before the one kept. The table below gives the
+crossing below vdd at the two corners that bound it.
+
+| Middle stage (um) | ff_85C_1v32 (V) | ss_m40C_1v08 (V) | Runs |
+|---|---|---|---|
+| 24 and 20 | 0.179 | 0.085 | build/lo_b, build/lo_b2 |
+| 18 and 26 | 0.080 | 0.025 | build/lo_c |
+| 20 and 24 | 0.105 | 0.038 | build/lo_d, build/lo_d2, build/lo_d3 |
+| 21 and 23 | 0.122 | 0.048 | build/lo_e, build/lo_e2 |
+
+24 um and 20 um missed lo_crossing at ff_85C_1v32. 20 um and 24 um met
+every LO row at every corner (13.0 mW at tt, width error 2.32 ps at
+ss_m40C_1v08, commit 8a93aa1), but in the lo3_split bench (schematic core,
+build/split_d_CORNER) it gave -50.7, -44.5 and -45.4 dBc of 3fLO - fBB at
+the balun output at tt, sf_85C_1v08 and ss_m40C_1v08, missing the -45 dBc
+stretch row at sf_85C_1v08, with the lines crossing 0.043 V below vdd there
+and the drain step at 58 mV. 21 um and 23 um gave -45.6 dBc at
+sf_85C_1v08, crossing 0.054 V below vdd with a 55 mV drain step
+(build/split_e_sf_85C_1v08). The crossing at ff_85C_1v32 bounds how far the
+lines can move from vdd at the slow corners, where 3fLO - fBB is worst.
+
+### 5.29 Enable window of the sizing script
+
+python3 -m upmixer.sizing_lo derives the middle and last stages, but its
+enable-window check stops, because upmixer/delay.py builds the lo bench's
+first run from lo.sp with its includes resolved as "../circuits/" paths,
+and lo.sp now includes lo.inc, which ngspice does not find from the
+sizing folder ("Could not find include file lo.inc"). The enable timing is
+taken from the lo bench itself (5.26). Not fixed.
+
 ## 6 Whole circuit
 
 ### 6.1 Conversion gain of 5.2 dB at sf_85C_1v08

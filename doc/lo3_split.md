@@ -45,30 +45,54 @@ of CI.
 
 ## 3 Results
 
-The figures below are from the extracted core with its fingers merged, and
-the generator, driver and bias are schematics. They come from single runs of
-`signoff sim benches/lo3_split.toml lo3_split --at generator=1,0` at the
-corner named, on the uncommitted tree of branch wt-lo with the generator of
-commit 329fac1. The other three corners were not run, and no fix has been
-measured yet.
+The figures below come from the schematic blocks, the core included
+(--schematic), with the 30 um x 1 um quad and the line driver of Design
+failures, 5.26 (middle stage 21 um and 23 um, last stage 96 um and 40 um).
+Each is a single run of `signoff sim benches/lo3_split.toml lo3_split
+--schematic` at the corner named. The generator runs are in
+build/split_e_CORNER (--at generator=1). The bench lines do not depend on
+the generator, and their runs are those of build/split_d_CORNER
+(--at generator=1,0). tt, sf_85C_1v08 and ss_m40C_1v08 were run, and
+ff_85C_1v32 and ff_m40C_1v32 were not.
 
 | Corner | LO lines | Balun output (dBc) | Core output (dBc) | Crossing below vdd (V) | Overshoot (V) | Rise (ps) | Fall (ps) | Drain step (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | generator | -41.1 | -29.5 | 0.063 | 0.056 | 43 | 53 | 74 |
-| tt | bench lines | -52.8 | -41.7 | 0.152 | 0.000 | 24 | 24 | 30 |
-| ss_m40C_1v08 | generator | -40.9 | -28.8 | 0.043 | 0.072 | 54 | 73 | 68 |
-| ss_m40C_1v08 | bench lines | -54.2 | -42.5 | 0.151 | 0.000 | 24 | 24 | 20 |
+| tt | generator | -51.7 | -35.3 | 0.061 | 0.056 | 34 | 34 | 64 |
+| tt | bench lines | -61.6 | -46.0 | 0.152 | 0.000 | 24 | 24 | 30 |
+| sf_85C_1v08 | generator | -45.6 | -32.3 | 0.054 | 0.050 | 40 | 43 | 55 |
+| sf_85C_1v08 | bench lines | -56.8 | -44.9 | 0.151 | 0.000 | 24 | 24 | 25 |
+| ss_m40C_1v08 | generator | -46.7 | -31.7 | 0.033 | 0.081 | 42 | 46 | 63 |
+| ss_m40C_1v08 | bench lines | -61.7 | -46.7 | 0.151 | 0.000 | 24 | 24 | 21 |
 
 The generator costs the following against bench lines, at the balun output.
 
 | Corner | Generator (dBc) | Bench lines (dBc) | Cost (dB) |
 |---|---|---|---|
-| tt | -41.1 | -52.8 | 11.7 |
-| ss_m40C_1v08 | -40.9 | -54.2 | 13.3 |
+| tt | -51.7 | -61.6 | 9.9 |
+| sf_85C_1v08 | -45.6 | -56.8 | 11.2 |
+| ss_m40C_1v08 | -46.7 | -61.7 | 14.9 |
 
-The run at tt took 4.6 minutes on 2 cores and 8.6 CPU-minutes for both
-sources, and the run at ss_m40C_1v08 4.9 minutes and 9.2 CPU-minutes. The generator's rising line reaches 1.1 V about 40 ps before its
-neighbour starts to fall, so both switches are fully on together and the
-drain's common mode rises by 74 mV at every handover. Drivers tried against
-this, none of which reached the -45 dBc of the stretch row, are in Design
-failures, 5.14 to 5.16.
+The generator stays within the -45 dBc of the lo3_stretch row at the three
+corners run, by 0.6 dB at sf_85C_1v08. Its figure on the signed-off chain comes from the
+tone bench, which was not run with this driver. The generator's lines
+still rise before their neighbours fall, so both switches of a handover
+are on together and the drain's common mode moves two to three times as
+much as with bench lines. How far the lines can cross below vdd is bounded
+by lo_crossing at ff_85C_1v32 (0.122 V in the lo bench), and the slow
+corners, where the lines cross nearest vdd, cost the most.
+
+The middle stage of 20 um and 24 um (commit 8a93aa1, runs
+build/split_d_CORNER) gave the figures below.
+
+| Corner | LO lines | Balun output (dBc) | Core output (dBc) | Crossing below vdd (V) | Overshoot (V) | Rise (ps) | Fall (ps) | Drain step (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | generator | -50.7 | -34.2 | 0.049 | 0.057 | 34 | 35 | 66 |
+| sf_85C_1v08 | generator | -44.5 | -31.2 | 0.043 | 0.051 | 39 | 44 | 58 |
+| ss_m40C_1v08 | generator | -45.4 | -30.4 | 0.026 | 0.081 | 42 | 47 | 65 |
+
+The generator of commit 329fac1 on the 45 um x 1.5 um quad, with the
+extracted core, gave -41.1 dBc at tt and -40.9 dBc at ss_m40C_1v08 against
+-52.8 and -54.2 dBc with bench lines (uncommitted tree of branch wt-lo).
+Its lines crossed 0.063 V below vdd at tt and fell in 53 ps, and its drain
+step was 74 mV. Drivers tried on that quad are in Design failures, 5.14 to
+5.16.
