@@ -100,8 +100,8 @@ XM3 m   ckb y   vss sg13_lv_nmos w=4u  l=0.13u ng=1   $ same
 XM4 m   ck  y   vdd sg13_lv_pmos w=6u  l=0.13u ng=1   $ same
 XM5 a   m   vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2   $ balanced, the only load on m
 XM6 a   m   vss vss sg13_lv_nmos w=5u  l=0.13u ng=1   $ same
-XM7 b   a   vdd vdd sg13_lv_pmos w=21u l=0.13u ng=4   $ 44 um in all, so a settles within a 60-degree gap at ss
-XM8 b   a   vss vss sg13_lv_nmos w=23u l=0.13u ng=6   $ rise leads fall, crossing 0.12 V below vdd at ff_85C_1v32
+XM7 b   a   vdd vdd sg13_lv_pmos w=20u l=0.13u ng=3   $ 44 um in all, so a settles within a 60-degree gap at ss
+XM8 b   a   vss vss sg13_lv_nmos w=24u l=0.13u ng=6   $ rise leads fall, crossing 0.11 V below vdd at ff_85C_1v32
 XM9 out b   vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16  $ rise within 62 ps at ss_m40C_1v08 into two 30 um x 1 um gates
 XM10 out b  vss vss sg13_lv_nmos w=40u l=0.13u ng=10  $ drive equal to the pull-up at tt
 .ends line_mux

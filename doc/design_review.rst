@@ -344,11 +344,12 @@ covers it.
        against 30 mV with bench lines. The pending list and the
        datasheet blamed the dump halves' output resistance.
      - Serious
-     - Not fixed. The split bench and its record are in place, and the
-       cause is restated in the pending list and the datasheet. Two
-       stronger and two-stage line drivers were run, best -43.7 dBc at
-       tt, at up to 16.5 mW (Design failures, 5.14 to 5.16). lo3_stretch
-       stays pending.
+     - The quad's gate cut to 4/9 and the line drivers sized for it
+       (F17). The split bench on the schematic core then gives -50.7,
+       -44.5 and -45.4 dBc at tt, sf_85C_1v08 and ss_m40C_1v08 with the
+       generator's lines, against -61.6, -56.8 and -61.7 dBc with bench
+       lines. lo3_stretch stays pending at sf_85C_1v08 (Design failures,
+       5.14 to 5.16 and 5.26 to 5.28).
      - lo3_split bench at every corner (make lo3-split, design note
        "3fLO - fBB of the LO generator against bench lines"), and the
        lo3_stretch row at every corner on the extracted core.
@@ -360,8 +361,9 @@ covers it.
      - Serious
      - One degeneration resistor a unit, each on its own branch of equal
        resistance, so no source track carries DC. After: 2.08 mV of
-       spread and 0.42 % of unit spread at tt, 0.000 % between I and Q,
-       and at ff_m40C_1v32 3.20 mV and 0.62 %, which stays pending.
+       spread and 0.42 % of unit spread at tt, and 3.20 mV and 0.62 % at
+       ff_m40C_1v32. With the upper row's stubs mirrored, 3.12 mV and
+       0.37 % at ff_m40C_1v32 (build/wiring_q30), met at every corner.
      - wiring_source_spread, wiring_unit_spread and wiring_iq_current rows of
        the wiring bench at every corner, on the core extracted with
        resistance.
@@ -372,9 +374,9 @@ covers it.
      - Serious
      - vdd and vss on TopMetal1 straps pinned at both ends, each load
        joined to its out tracks beside it. After: 3.93 mV at tt and 4.35
-       mV at ff_85C_1v32, and 6.06 mV at ff_m40C_1v32, of which about 3
-       mV lies in the load's own contact head, so that corner stays
-       pending.
+       mV at ff_85C_1v32, and 6.06 mV at ff_m40C_1v32. Loads of 5 um
+       width with 14 contacts a head then gave 3.64 mV at ff_m40C_1v32
+       (build/wiring_q30), met at every corner.
      - wiring_supply_drop row at every corner, and the core bench run once on
        the resistance extraction (design note "Mixer core wiring").
    * - F14
@@ -406,9 +408,52 @@ covers it.
        specification's TSPC flip-flops, and lo_setup is -1.1 ps at
        ss_m40C_1v08 with a 5 % clock duty error.
      - Moderate
-     - Not fixed. Four TSPC counters were run on the schematic, and each
-       missed setup or hold at ss_m40C_1v08 or the I/Q skew at tt
-       (Design failures, 5.16 and 5.17). The latch ring stays in the
-       product, and the counter stands in the pending list.
+     - A divide-by-three of TSPC flip-flops clocked with ck3i_p, the
+       start gate merged into the first flip-flop's input stage, and a
+       half-latch copy of each slot on ck3i_n (Design failures, 5.18 to
+       5.25). Setup slack at ss_m40C_1v08 14.7 ps, start in 2 cycles (lo
+       bench on the extracted core, build/lo_int).
      - lo_setup, lo_hold and lo_start rows of the lo bench at every corner,
        with 5 % clock duty error in one run, and the pending list.
+
+5 Review of the redrawn core
+============================
+
+The circuit with the redrawn core wiring, the pads and the split bench was
+reviewed with a whole CI run, split-bench runs on the schematic blocks with
+other quad and line-driver sizes, the imbalance bench's eight samples on one
+of those sizes, and a reading of the changed circuits, benches, layout script
+and netlist reduction. The table gives the fault fixed since and the figure
+before and after its fix. The netlist reduction's contact heads (F18), the
+drawn degeneration in the schematic and the replica (F19) and the driver's
+degeneration (F20) are the output stage's work and are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F17
+     - The quad's switches of 45 um by 1.5 um put about 1.4 pF of gate
+       on each LO line, which set the generator's edges, crossing and
+       power. On the schematic blocks at tt the generator gave -40.4 dBc
+       of 3fLO - fBB, and bench lines -52.8 dBc. Switches of 15 um by
+       0.5 um gave -59.4 dBc with bench lines but an LO feedthrough of
+       -33.2 dBc in the worst of eight samples.
+     - Serious
+     - Switches of 30 um by 1 um and dump halves of 15 um by 1 um, 4/9 of
+       the gate, and line drivers of 96 um and 40 um after a 20 um and
+       24 um middle stage. The short quad gave -30.4 dBc of LO
+       feedthrough, because a VT offset between the two switches on a
+       drain steps the drain's 1 pF at the LO rate (Design failures,
+       3.7). With 30 um by 1 um, -39.2 dBc worst and 43.3 dB of image
+       rejection (extracted core, build/imbalance_q30), and 3fLO - fBB
+       of -50.7 dBc at tt on one chain (schematic). The generator takes
+       13.1 mW at tt against 14.8 mW. core_dump_rout falls to 10.8 kOhm
+       and stays pending.
+     - irr and loft rows in eight samples, the lo rows at every corner,
+       lo3_stretch at every corner and the split bench (make lo3-split).

@@ -22,9 +22,9 @@ FINGER_RANGE = (8, 48)
 
 # The middle stage's pull-down is wider than its pull-up, so each line rises
 # before its neighbour falls. These shares put the deepest crossing, at
-# ff_85C_1v32, 0.122 V below vdd in the lo bench (schematic).
-MIDDLE_PULL_UP_SHARE = 7 / 32
-MIDDLE_PULL_DOWN_SHARE = 23 / 40
+# ff_85C_1v32, 0.105 V below vdd in the lo bench (schematic).
+MIDDLE_PULL_UP_SHARE = 5 / 24
+MIDDLE_PULL_DOWN_SHARE = 3 / 5
 WINDOW_CORNERS = ("tt", "ss_m40C_1v08", "ff_m40C_1v32")
 
 

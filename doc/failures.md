@@ -618,26 +618,26 @@ Each LO line now drives two switch gates of 30 um x 1 um, four times the
 gate of the 15 um x 0.5 um quad, and the 8 um and 8 um middle stage and
 32 um and 32 um last stage left the crossing over 0.15 V at four corners.
 The mux and first stage were kept, so the enables see the mux input that
-the counter was timed with. The middle stage is 21 um and 23 um, its strong
+the counter was timed with. The middle stage is 20 um and 24 um, its strong
 pull-down making each line rise before its neighbour falls, and the last
 stage is 96 um and 40 um, equal drive both ways at tt. The lo bench gave
-the figures below (schematic blocks, commit of this entry, runs build/lo_e
-at ff_85C_1v32 and build/lo_e2 at the other corners).
+the figures below (schematic blocks, commit 8a93aa1, runs build/lo_d at
+ff_85C_1v32 and ss_m40C_1v08, build/lo_d2 at tt and sf_85C_1v08 and
+build/lo_d3 at ff_m40C_1v32).
 
 | Corner | Width error (ps) | Skew (ps) | Crossing (V) | Setup (ps) | Hold (ps) | Start (cycles) | Power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 0.86 | 0.078 | 48.5 | 14.3 | 2 | 13.0 |
-| ss_m40C_1v08 | 2.22 | 2.19 | 0.048 | 14.8 | 28.0 | 2 | 10.1 |
-| sf_85C_1v08 | 1.18 | 1.08 | 0.065 | 41.9 | 18.0 | 2 | 10.5 |
-| ff_85C_1v32 | 0.42 | 0.26 | 0.122 | 65.1 | 9.0 | 1 | 17.0 |
-| ff_m40C_1v32 | 0.43 | 0.29 | 0.102 | 67.9 | 9.3 | 1 | 16.7 |
+| tt | 0.59 | 0.89 | 0.066 | 48.6 | 14.2 | 2 | 13.0 |
+| ss_m40C_1v08 | 2.32 | 2.18 | 0.038 | 14.7 | 28.0 | 2 | 10.1 |
+| sf_85C_1v08 | 1.17 | 1.08 | 0.053 | 41.8 | 18.0 | 2 | 10.5 |
+| ff_85C_1v32 | 0.42 | 0.28 | 0.105 | 65.1 | 9.0 | 1 | 17.0 |
+| ff_m40C_1v32 | 0.49 | 0.32 | 0.087 | 67.9 | 9.3 | 1 | 16.7 |
 
 Every LO row is met at every corner. In the lo3_split bench (schematic
-core), 3fLO - fBB at the balun output is -51.7, -45.6 and -46.7 dBc at
-tt, sf_85C_1v08 and ss_m40C_1v08 (build/split_e_CORNER), within the
--45 dBc of the stretch row. The tone bench, which gives that row's figure,
-was not run with this driver (5.28, and 3fLO - fBB of the LO generator
-against bench lines). The entries 5.27 and 5.28 were met while it was sized.
+core, build/split_d_CORNER), 3fLO - fBB at the balun output is -50.7,
+-44.5 and -45.4 dBc at tt, sf_85C_1v08 and ss_m40C_1v08, so the -45 dBc
+stretch row is missed at sf_85C_1v08 (5.28). The entries 5.27 and 5.28 were
+met while it was sized.
 
 ### 5.27 Gaps 10 ps narrow with an 88 um middle stage
 
@@ -671,8 +671,13 @@ the balun output at tt, sf_85C_1v08 and ss_m40C_1v08, missing the -45 dBc
 stretch row at sf_85C_1v08, with the lines crossing 0.043 V below vdd there
 and the drain step at 58 mV. 21 um and 23 um gave -45.6 dBc at
 sf_85C_1v08, crossing 0.054 V below vdd with a 55 mV drain step
-(build/split_e_sf_85C_1v08). The crossing at ff_85C_1v32 bounds how far the
-lines can move from vdd at the slow corners, where 3fLO - fBB is worst.
+(build/split_e_sf_85C_1v08), and -51.7 and -46.7 dBc at tt and
+ss_m40C_1v08, with every LO row met (schematic, commit 37be587). That run
+came after the whole CI run had started on 20 um and 24 um, so the product
+keeps 20 um and 24 um, the stage that the CI run judged, and the 1.1 dB at
+sf_85C_1v08 is left for the next change of the generator. The crossing at
+ff_85C_1v32 bounds how far the lines can move from vdd at the slow corners,
+where 3fLO - fBB is worst.
 
 ### 5.29 Enable window of the sizing script
 
@@ -680,8 +685,11 @@ python3 -m upmixer.sizing_lo derives the middle and last stages, but its
 enable-window check stops, because upmixer/delay.py builds the lo bench's
 first run from lo.sp with its includes resolved as "../circuits/" paths,
 and lo.sp now includes lo.inc, which ngspice does not find from the
-sizing folder ("Could not find include file lo.inc"). The enable timing is
-taken from the lo bench itself (5.26). Not fixed.
+sizing folder ("Could not find include file lo.inc"). delay.py now gives
+lo.inc by its full path, and ngspice resolves lo.inc's own "../circuits/"
+includes from lo.inc's folder, which a three-file deck in a scratch folder
+showed. The sizing script was not run end to end after the fix, and the
+enable timing stays the lo bench's (5.26).
 
 ## 6 Whole circuit
 

@@ -46,53 +46,49 @@ of CI.
 ## 3 Results
 
 The figures below come from the schematic blocks, the core included
-(--schematic), with the 30 um x 1 um quad and the line driver of Design
-failures, 5.26 (middle stage 21 um and 23 um, last stage 96 um and 40 um).
-Each is a single run of `signoff sim benches/lo3_split.toml lo3_split
---schematic` at the corner named. The generator runs are in
-build/split_e_CORNER (--at generator=1). The bench lines do not depend on
-the generator, and their runs are those of build/split_d_CORNER
-(--at generator=1,0). tt, sf_85C_1v08 and ss_m40C_1v08 were run, and
-ff_85C_1v32 and ff_m40C_1v32 were not.
-
-| Corner | LO lines | Balun output (dBc) | Core output (dBc) | Crossing below vdd (V) | Overshoot (V) | Rise (ps) | Fall (ps) | Drain step (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | generator | -51.7 | -35.3 | 0.061 | 0.056 | 34 | 34 | 64 |
-| tt | bench lines | -61.6 | -46.0 | 0.152 | 0.000 | 24 | 24 | 30 |
-| sf_85C_1v08 | generator | -45.6 | -32.3 | 0.054 | 0.050 | 40 | 43 | 55 |
-| sf_85C_1v08 | bench lines | -56.8 | -44.9 | 0.151 | 0.000 | 24 | 24 | 25 |
-| ss_m40C_1v08 | generator | -46.7 | -31.7 | 0.033 | 0.081 | 42 | 46 | 63 |
-| ss_m40C_1v08 | bench lines | -61.7 | -46.7 | 0.151 | 0.000 | 24 | 24 | 21 |
-
-The generator costs the following against bench lines, at the balun output.
-
-| Corner | Generator (dBc) | Bench lines (dBc) | Cost (dB) |
-|---|---|---|---|
-| tt | -51.7 | -61.6 | 9.9 |
-| sf_85C_1v08 | -45.6 | -56.8 | 11.2 |
-| ss_m40C_1v08 | -46.7 | -61.7 | 14.9 |
-
-The generator stays within the -45 dBc of the lo3_stretch row at the three
-corners run, by 0.6 dB at sf_85C_1v08. Its figure on the signed-off chain comes from the
-tone bench, which was not run with this driver. The generator's lines
-still rise before their neighbours fall, so both switches of a handover
-are on together and the drain's common mode moves two to three times as
-much as with bench lines. How far the lines can cross below vdd is bounded
-by lo_crossing at ff_85C_1v32 (0.122 V in the lo bench), and the slow
-corners, where the lines cross nearest vdd, cost the most.
-
-The middle stage of 20 um and 24 um (commit 8a93aa1, runs
-build/split_d_CORNER) gave the figures below.
+(--schematic), with the 30 um x 1 um quad and the product's line driver of
+Design failures, 5.26 (middle stage 20 um and 24 um, last stage 96 um and
+40 um, commit 8a93aa1). Each is a single run of `signoff sim
+benches/lo3_split.toml lo3_split --schematic --at generator=1,0` at the
+corner named (build/split_d_CORNER). tt, sf_85C_1v08 and ss_m40C_1v08 were
+run, and ff_85C_1v32 and ff_m40C_1v32 were not.
 
 | Corner | LO lines | Balun output (dBc) | Core output (dBc) | Crossing below vdd (V) | Overshoot (V) | Rise (ps) | Fall (ps) | Drain step (mV) |
 |---|---|---|---|---|---|---|---|---|
 | tt | generator | -50.7 | -34.2 | 0.049 | 0.057 | 34 | 35 | 66 |
+| tt | bench lines | -61.6 | -46.0 | 0.152 | 0.000 | 24 | 24 | 30 |
 | sf_85C_1v08 | generator | -44.5 | -31.2 | 0.043 | 0.051 | 39 | 44 | 58 |
+| sf_85C_1v08 | bench lines | -56.8 | -44.9 | 0.151 | 0.000 | 24 | 24 | 25 |
 | ss_m40C_1v08 | generator | -45.4 | -30.4 | 0.026 | 0.081 | 42 | 47 | 65 |
+| ss_m40C_1v08 | bench lines | -61.7 | -46.7 | 0.151 | 0.000 | 24 | 24 | 21 |
 
-The generator of commit 329fac1 on the 45 um x 1.5 um quad, with the
-extracted core, gave -41.1 dBc at tt and -40.9 dBc at ss_m40C_1v08 against
--52.8 and -54.2 dBc with bench lines (uncommitted tree of branch wt-lo).
-Its lines crossed 0.063 V below vdd at tt and fell in 53 ps, and its drain
-step was 74 mV. Drivers tried on that quad are in Design failures, 5.14 to
-5.16.
+The generator costs 10 to 16 dB against bench lines at the balun output, and
+misses the -45 dBc of the lo3_stretch row by 0.5 dB at sf_85C_1v08. Its
+lines still rise before their neighbours fall, so both switches of a handover
+are on together and the drain's common mode moves two to three times as much
+as with bench lines. How far the lines can cross below vdd is bounded by
+lo_crossing at ff_85C_1v32 (0.105 V in the lo bench), and the slow corners,
+where the lines cross nearest vdd, cost the most. A middle stage of 21 um and
+23 um (commit 37be587, build/split_e_CORNER) gave -51.7, -45.6 and
+-46.7 dBc at tt, sf_85C_1v08 and ss_m40C_1v08. It was run after the whole
+CI run had started on the 20 um and 24 um stage, and is not in the product
+(Design failures, 5.28).
+
+The table below gives the split before the quad and the line drivers were
+changed, on the extracted core of commit b563448 (45 um x 1.5 um switches,
+generator of commit 329fac1 with its latch ring). The sf_85C_1v08 and both
+ff rows are single runs of `signoff sim benches/lo3_split.toml lo3_split
+--at generator=1,0` on that commit; the tt and ss_m40C_1v08 rows are the
+runs of Design failures, 5.14.
+
+| Corner | Generator, balun (dBc) | Generator, core (dBc) | Bench lines, balun (dBc) | Bench lines, core (dBc) | Crossing below vdd, generator (V) | Drain step, generator (mV) |
+|---|---|---|---|---|---|---|
+| tt | -41.1 | -29.5 | -52.8 | -41.7 | 0.063 | 74 |
+| ss_m40C_1v08 | -40.9 | -28.8 | -54.2 | -42.5 | | |
+| sf_85C_1v08 | -37.1 | -26.3 | -51.0 | -41.1 | 0.052 | 65 |
+| ff_85C_1v32 | -42.4 | -30.8 | -51.1 | -40.7 | 0.090 | 77 |
+| ff_m40C_1v32 | -48.4 | -34.4 | -57.1 | -43.2 | 0.073 | 77 |
+
+The figure of the signed-off chain is the tone bench's lo3_stretch row on
+the extracted core, which the README gives at every corner. Drivers tried on
+the 45 um x 1.5 um quad are in Design failures, 5.14 to 5.16.
