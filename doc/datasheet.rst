@@ -141,8 +141,8 @@ corners and best-case passives at the fast ones.
 ============================
 
 Every figure of this section is from the sign-off run of CI on a clean clone
-of commit c9b67de, with the redrawn core and the pads and ESD diodes on the
-RF outputs. The limit is the specification's where the row is one of
+of commit e1eb00b, with the drawn core of 30 µm by 1 µm switches, the TSPC
+counter and the pads and ESD diodes on the RF outputs. The limit is the specification's where the row is one of
 its rows, and the project's own otherwise. The worst figure is the worst over
 the five corners, or over the eight mismatch samples at tt. The source column
 marks each figure as follows: extracted is the whole circuit on transistors
@@ -164,63 +164,63 @@ The following table gives the rows of the specification.
      - Source
    * - CIM3 (fLO − 3fBB) at −6 dBm output
      - ≤ −50 dBc
-     - −70.6 dBc
+     - −64.5 dBc
      - sf_85C_1v08
      - extracted
    * - Output 1 dB compression point
      - ≥ −3 dBm
-     - +1.46 dBm
+     - +1.52 dBm
      - ff_85C_1v32
      - extracted
    * - SSB voltage conversion gain at 100 mVpp
      - ≥ 6 dB
-     - 7.20 dB
+     - 6.92 dB
      - sf_85C_1v08
      - extracted
    * - Image rejection at −6 dBm, untrimmed
      - ≥ 35 dB
-     - 42.1 dB
-     - tt, sample 8
+     - 45.4 dB
+     - tt, sample 2
      - extracted
    * - LO feedthrough at −6 dBm, untrimmed
      - ≤ −30 dBc
-     - −37.5 dBc
-     - tt, sample 7
+     - −39.7 dBc
+     - tt, sample 2
      - extracted
    * - Supply power
      - ≤ 40 mW
-     - 37.9 mW
+     - 36.4 mW
      - tt
      - extracted
    * - Model CIM3 against transistor CIM3
      - ≤ 3 dB
-     - 2.09 dB
+     - 2.07 dB
      - tt
      - model and extracted
    * - Wanted sideband over image, typical corner
      - ≥ 20 dB
-     - 58.3 dB
+     - 65.0 dB
      - tt
      - extracted
    * - Wanted sideband over image, every corner
      - ≥ 20 dB
-     - 47.6 dB
+     - 48.3 dB
      - ss_m40C_1v08
      - extracted
    * - Reference current settled after the supply ramp
      - ≤ 2 µs
-     - 0.89 µs
+     - 0.90 µs
      - ss_m40C_1v08
      - schematic
    * - CIM3 at −6 dBm output, stretch
      - ≤ −60 dBc
-     - −70.6 dBc
+     - −64.5 dBc
      - sf_85C_1v08
      - extracted
    * - 3fLO − fBB at −6 dBm output, stretch
      - ≤ −45 dBc
-     - −37.0 dBc (missed)
-     - sf_85C_1v08
+     - −42.8 dBc (missed)
+     - ss_m40C_1v08
      - extracted
 
 The following table gives the project's own rows, which hold the blocks to
@@ -237,48 +237,48 @@ the budgets that the specification's rows need.
      - Source
    * - Transconductor VDS − VDSAT, through the −1 dBm step
      - ≥ 0 V
-     - 0.082 V
+     - 0.071 V
      - sf_85C_1v08
      - extracted
    * - Largest VDS or VGS of any sg13_lv device, +5 dBm step included
      - ≤ 1.65 V
-     - 1.38 V
+     - 1.35 V
      - ff_m40C_1v32
      - extracted
    * - LO width error, four phases and two gaps
      - ≤ 3 ps
-     - 2.22 ps
+     - 2.33 ps
      - ss_m40C_1v08
      - extracted
    * - Systematic I/Q skew
      - ≤ 1 ps
-     - 2.02 ps
-     - ss_m40C_1v08
+     - 0.93 ps
+     - tt
      - extracted
    * - I/Q skew
      - ≤ 5 ps
-     - 2.02 ps
+     - 2.19 ps
      - ss_m40C_1v08
      - extracted
    * - Supply minus the switch gates' crossing
      - ≤ 0.15 V
-     - 0.095 V
+     - 0.105 V
      - ff_85C_1v32
      - extracted
    * - Setup slack of the line mux enables
      - ≥ 0 ps
-     - −1.16 ps (missed)
+     - 14.7 ps
      - ss_m40C_1v08
      - extracted
    * - Hold slack of the line mux enables
      - ≥ 0 ps
-     - 5.2 ps
-     - ff_m40C_1v32
+     - 9.0 ps
+     - ff_85C_1v32
      - extracted
-   * - LO cycles from the worst ring state
+   * - LO cycles from the worst counter state
      - ≤ 4
-     - 1
-     - every corner
+     - 2
+     - tt, ss_m40C_1v08, sf_85C_1v08
      - extracted
    * - vcm loop gain at low frequency
      - ≥ 20 dB
@@ -287,48 +287,48 @@ the budgets that the specification's rows need.
      - schematic
    * - vcm loop phase margin
      - ≥ 45°
-     - 91.1°
+     - 91.2°
      - ff_m40C_1v32
      - schematic
    * - Core CIM3 at −6 dBm, ideal LO lines
      - ≤ −50 dBc
-     - −64.8 dBc
+     - −63.4 dBc
      - sf_85C_1v08
      - core
    * - Quad switch VDS − VDSAT
      - ≥ 0 V
-     - 0.020 V
+     - 0.033 V
      - ff_85C_1v32
      - core
    * - Dump half VDS − VDSAT
      - ≥ 0 V
-     - 0.015 V
+     - 0.027 V
      - ff_85C_1v32
      - core
    * - Transconductor VDS − VDSAT, core alone
      - ≥ 0 V
-     - 0.069 V
+     - 0.053 V
      - sf_85C_1v08
      - core
    * - Output resistance of a dump half in its gap
      - ≥ 25 kΩ
-     - 11.7 kΩ (missed)
+     - 10.7 kΩ (missed)
      - tt
      - core
    * - Model CIM3 at −6 dBm output
      - ≤ −50 dBc
-     - −67.5 dBc
+     - −65.6 dBc
      - sf_85C_1v08
      - model
    * - Model image rejection at −6 dBm
      - ≥ 35 dB
-     - 41.9 dB
+     - 41.6 dB
      - tt, sample 5
      - model
    * - Model LO feedthrough at −6 dBm
      - ≤ −30 dBc
-     - −41.7 dBc
-     - tt, sample 1
+     - −39.7 dBc
+     - tt, sample 7
      - model
 
 The following table gives the whole circuit's main figures at each corner.
@@ -345,45 +345,45 @@ The following table gives the whole circuit's main figures at each corner.
      - LO feedthrough (dBc)
      - OP1dB (dBm)
    * - tt
-     - 9.77
-     - 58.3
-     - −84.1
-     - −41.5
-     - 59.0
-     - −68.0
-     - +2.29
+     - 9.61
+     - 65.0
+     - −72.4
+     - −48.1
+     - 65.8
+     - −67.6
+     - +2.27
    * - ss_m40C_1v08
-     - 9.59
-     - 47.6
-     - −75.5
-     - −41.3
-     - 47.9
-     - −68.5
-     - +2.58
+     - 9.43
+     - 48.3
+     - −70.8
+     - −42.8
+     - 48.4
+     - −70.2
+     - +2.55
    * - sf_85C_1v08
-     - 7.20
-     - 56.2
-     - −70.6
-     - −37.0
-     - 56.4
-     - −70.5
-     - +1.58
+     - 6.92
+     - 62.0
+     - −64.5
+     - −43.3
+     - 61.9
+     - −72.4
+     - +1.57
    * - ff_85C_1v32
-     - 10.20
-     - 63.4
-     - −80.9
-     - −42.1
-     - 63.6
-     - −67.1
-     - +1.46
+     - 10.02
+     - 66.7
+     - −79.5
+     - −51.5
+     - 66.4
+     - −66.1
+     - +1.52
    * - ff_m40C_1v32
-     - 12.42
-     - 63.7
-     - −80.0
-     - −48.5
-     - 64.0
-     - −70.0
-     - +2.48
+     - 12.33
+     - 71.8
+     - −78.1
+     - −54.4
+     - 71.7
+     - −67.0
+     - +2.49
 
 The output spectrum at tt, from the tone bench's step nearest −6 dBm, which
 is at −4.6 dBm, is the following. The tone bench reads its −6 dBm figures
@@ -405,10 +405,9 @@ corner, are the following, from the lo bench with the drawn core as load.
 
 The model figures in the tables and text of sections 5 to 7 are from the
 CI run of commit c8778c9, before the pads and the redrawn core, and were not
-refreshed from the run of commit c9b67de. The plots are from the run of
-commit c9b67de. In that run the model's CIM3 at −6 dBm is −73.6, −71.6, −67.5,
-−76.7 and −80.0 dBc at tt, ss_m40C_1v08, sf_85C_1v08, ff_85C_1v32 and
-ff_m40C_1v32.
+refreshed from later runs. The plots are from the CI run of commit e1eb00b.
+In that run the model's CIM3 at −6 dBm is −74.3, −74.6, −65.6, −76.3 and
+−87.1 dBc at tt, ss_m40C_1v08, sf_85C_1v08, ff_85C_1v32 and ff_m40C_1v32.
 
 The model sweeps the output from −20 dBm to +6 dBm at every corner. The
 following plot gives its CIM3 and 3fLO − fBB at tt with the tone bench's

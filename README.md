@@ -40,38 +40,35 @@ shown once on signoff's own extraction with resistance by the wiring bench
 ## 1 Results
 
 All figures are from the sign-off run of CI (`.ci/run`, which runs `make
-check`) on a clean clone of commit c9b67de, with the pads and ESD diodes on
-rf_p and rf_n. The mixer core is the redrawn layout, extracted with its
-fingers merged, and the LO generator, driver and bias are schematics. That run
-took 36 minutes on 8 cores and 176 CPU-minutes (172.7 user and 3.6 system of
-the children from `times`), against a budget of 200. The commits after it
-change documents and plots, add the make target core-rc, and move the
-summary code of the lo3_split and duty50 benches into one module and the
-wiring bench's printing into the shared helper, and tidy the netlist
-reduction of layout/merge_fingers.py. The tests pass on them, the wiring
-bench's post script prints the same figures on that run's records, and the
-reduction writes the same merged netlist of the drawn core.
-The datasheet (doc/datasheet.rst) gives the figures by row, with the model's.
+check`) on a clean clone of commit e1eb00b, with the pads and ESD diodes on
+rf_p and rf_n. The mixer core is the drawn layout with 30 µm by 1 µm
+switches, extracted with its fingers merged, and the LO generator, driver and
+bias are schematics. Every configuration ends in SIGNOFF OPEN or PASS, and
+every binding row is met at every corner. That run took 43 minutes on 8 cores
+and 209 CPU-minutes (205.1 user and 4.0 system of the children from `times`),
+over the budget of 200, which signoff/pending lists. The commits after it
+change documents, and add the comparison of 5.28 in the design failures. The
+datasheet (doc/datasheet.rst) gives the figures by row, with the model's.
 
 The whole upconverter gives the following figures in the tone bench.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| SSB gain at 100 mVpp (dB) | 9.77 | 9.59 | 7.20 | 10.20 | 12.42 | at least 6 |
-| Wanted over image at 100 mVpp (dB) | 58.3 | 47.6 | 56.2 | 63.4 | 63.7 | at least 20 |
-| CIM3 at -6 dBm (dBc) | -84.1 | -75.5 | -70.6 | -80.9 | -80.0 | at most -50 |
-| 3fLO - fBB at -6 dBm (dBc) | -41.5 | -41.3 | -37.0 | -42.1 | -48.5 | at most -45 (stretch) |
-| Output 1 dB compression (dBm) | +2.29 | +2.58 | +1.58 | +1.46 | +2.48 | at least -3 |
-| Transconductor VDS - VDSAT (V) | 0.169 | 0.091 | 0.082 | 0.228 | 0.274 | at least 0 |
-| Largest VDS or VGS (V) | 1.25 | 1.31 | 1.12 | 1.32 | 1.38 | at most 1.65 |
-| Supply power (mW) | 37.9 | | | | | at most 40 |
+| SSB gain at 100 mVpp (dB) | 9.61 | 9.43 | 6.92 | 10.02 | 12.33 | at least 6 |
+| Wanted over image at 100 mVpp (dB) | 65.0 | 48.3 | 62.0 | 66.7 | 71.8 | at least 20 |
+| CIM3 at -6 dBm (dBc) | -72.4 | -70.8 | -64.5 | -79.5 | -78.1 | at most -50 |
+| 3fLO - fBB at -6 dBm (dBc) | -48.1 | -42.8 | -43.3 | -51.5 | -54.4 | at most -45 (stretch) |
+| Output 1 dB compression (dBm) | +2.27 | +2.55 | +1.57 | +1.52 | +2.49 | at least -3 |
+| Transconductor VDS - VDSAT (V) | 0.156 | 0.074 | 0.071 | 0.220 | 0.260 | at least 0 |
+| Largest VDS or VGS (V) | 1.23 | 1.29 | 1.09 | 1.32 | 1.35 | at most 1.65 |
+| Supply power (mW) | 36.4 | 26.5 | 28.9 | 51.0 | 47.6 | at most 40 at tt |
 
 The solver settings of the tone and imbalance benches, and their comparison
 with a reltol 1e-4, 2 ps run, are in doc/solver_settings.md. CIM3 below
 -65 dBc is read with a 3.5 dB tolerance there. That comparison was made on
-the first drawn core and was not repeated on the redrawn one. The eight
-mismatch samples of the imbalance bench at tt give an image rejection of 42.1
-to 61.6 dB (limit at least 35 dB) and an LO feedthrough of -60.3 to -37.5 dBc
+the first drawn core and was not repeated on the present circuit. The eight
+mismatch samples of the imbalance bench at tt give an image rejection of 45.4
+to 58.5 dB (limit at least 35 dB) and an LO feedthrough of -46.4 to -39.7 dBc
 (limit at most -30 dBc).
 
 The LO generator bench, with the drawn core as its load, gives the following
@@ -79,13 +76,13 @@ figures. Start and slack include runs with a 5 % clock duty error.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| Width error (ps) | 0.28 | 2.22 | 0.70 | 0.11 | 0.10 | at most 3 |
-| I/Q skew (ps) | 0.76 | 2.02 | 1.13 | 0.44 | 0.35 | at most 1 at tt, 5 elsewhere |
-| Crossing below vdd (V) | 0.068 | 0.047 | 0.056 | 0.095 | 0.080 | at most 0.15 |
-| Setup slack (ps) | 36.6 | -1.2 | 23.3 | 55.8 | 60.6 | at least 0 |
-| Hold slack (ps) | 7.6 | 12.2 | 11.3 | 5.3 | 5.2 | at least 0 |
-| Start from the worst state (cycles) | 1 | 1 | 1 | 1 | 1 | at most 4 |
-| LO generator power (mW) | 14.8 | 11.5 | 11.9 | 19.2 | 18.6 | |
+| Width error (ps) | 0.60 | 2.33 | 1.18 | 0.40 | 0.47 | at most 3 |
+| I/Q skew (ps) | 0.93 | 2.19 | 1.09 | 0.27 | 0.29 | at most 1 at tt, 5 elsewhere |
+| Crossing below vdd (V) | 0.065 | 0.038 | 0.054 | 0.105 | 0.085 | at most 0.15 |
+| Setup slack (ps) | 48.6 | 14.7 | 41.9 | 65.1 | 67.9 | at least 0 |
+| Hold slack (ps) | 14.2 | 28.0 | 18.0 | 9.0 | 9.3 | at least 0 |
+| Start from the worst state (cycles) | 2 | 2 | 2 | 1 | 1 | at most 4 |
+| LO generator power (mW) | 13.1 | 10.2 | 10.5 | 17.1 | 16.8 | |
 
 The core bench drives the extracted core with ideal LO lines at the -6 dBm
 output level of its own chain, into the real driver, pads and balun, in three
@@ -94,38 +91,41 @@ figures, the margins being the worst over the three cases.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| Core gain (dB) | -7.15 | -6.59 | -8.33 | -7.55 | -6.00 | |
+| Core gain (dB) | -7.25 | -6.64 | -8.53 | -7.69 | -6.06 | |
 | Driver gain (dB) | 17.00 | 16.32 | 15.66 | 17.78 | 18.46 | |
-| Core CIM3 at -6 dBm (dBc) | -70.5 | -68.2 | -64.8 | -73.3 | -76.7 | at most -50 |
-| Core 3fLO - fBB (dBc) | -42.1 | -43.2 | -41.0 | -40.7 | -43.2 | |
-| Switch VDS - VDSAT (V) | 0.101 | 0.189 | 0.073 | 0.020 | 0.107 | at least 0 |
-| Dump half VDS - VDSAT (V) | 0.095 | 0.182 | 0.066 | 0.015 | 0.102 | at least 0 |
-| Transconductor VDS - VDSAT (V) | 0.175 | 0.093 | 0.069 | 0.240 | 0.297 | at least 0 |
+| Core CIM3 at -6 dBm (dBc) | -70.4 | -68.2 | -63.4 | -73.8 | -77.5 | at most -50 |
+| Core 3fLO - fBB (dBc) | -47.4 | -48.0 | -45.8 | -46.0 | -48.8 | |
+| Switch VDS - VDSAT (V) | 0.115 | 0.206 | 0.089 | 0.033 | 0.119 | at least 0 |
+| Dump half VDS - VDSAT (V) | 0.109 | 0.199 | 0.081 | 0.027 | 0.114 | at least 0 |
+| Transconductor VDS - VDSAT (V) | 0.159 | 0.073 | 0.053 | 0.227 | 0.280 | at least 0 |
 
 The wiring bench runs the core extracted with resistance, finger by finger,
 through an operating point and one pair of handovers. It gives the following
-figures.
+figures, and its configuration ends in SIGNOFF PASS.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
-| Largest drop on vdd or vss (mV) | 3.93 | 3.81 | 2.73 | 4.34 | 6.05 | at most 5 |
-| Source spread in one device (mV) | 2.08 | 2.01 | 1.44 | 2.29 | 3.20 | at most 5 |
-| Unit current spread (%) | 0.42 | 0.49 | 0.29 | 0.39 | 0.62 | at most 0.5 |
-| I against Q current (%) | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | at most 0.5 |
-| Tap skew along a line (ps) | 0.06 | 0.07 | 0.05 | 0.05 | 0.08 | at most 1 |
-| Handover skew (ps) | 0.49 | 0.31 | 0.47 | 0.57 | 0.47 | at most 1 |
+| Largest drop on vdd or vss (mV) | 2.37 | 2.30 | 1.65 | 2.62 | 3.65 | at most 5 |
+| Source spread in one device (mV) | 2.03 | 1.97 | 1.41 | 2.24 | 3.13 | at most 5 |
+| Unit current spread (%) | 0.24 | 0.28 | 0.17 | 0.22 | 0.37 | at most 0.5 |
+| I against Q current (%) | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | at most 0.5 |
+| Tap skew along a line (ps) | 0.04 | 0.03 | 0.05 | 0.07 | 0.04 | at most 1 |
+| Handover skew (ps) | 0.10 | 0.08 | 0.16 | 0.23 | 0.09 | at most 1 |
 
-A dump half gives 11.7 kOhm at tt against 25 kOhm. It no longer decides
-3fLO - fBB: the lo3_split bench on one chain gives -41.1 dBc at tt with the
-generator's lines and -52.8 dBc with bench lines (design note "3fLO - fBB of
-the LO generator against bench lines"). The reference current settles within
-0.19 to 0.89 us of the slower supply ramp (limit 2 us), and the vcm loop has
-22.2 to 24.2 dB of loop gain and 91 to 93 degrees of phase margin over the
-corners. The drawn core is 65,398 um2 (543.8 um by 120.3 um), clean in the
-kit's KLayout DRC and matched in LVS. The block benches at the crossings of
-the ranges are in doc/crossings.md, run before the pads and the redraw.
-signoff/pending lists every row still missed, with its reason, and
-doc/failures.md the causes found so far.
+The stretch row on 3fLO - fBB is missed at ss_m40C_1v08 and sf_85C_1v08.
+The lo3_split bench on one chain (schematic core) gives -50.7 dBc at tt with
+the generator's lines and -61.6 dBc with bench lines, and -44.5 against
+-56.8 dBc at sf_85C_1v08, so the generator's line shape still sets it (design
+note "3fLO - fBB of the LO generator against bench lines"). A dump half gives
+10.7 kOhm at tt against the project's 25 kOhm, which stays pending, and does
+not decide 3fLO - fBB. The reference current settles within 0.18 to 0.90 us
+of the slower supply ramp (limit 2 us), and the vcm loop has 22.2 to 24.1 dB
+of loop gain and 91 to 93 degrees of phase margin over the corners. The drawn
+core is 65,398 um2 (543.8 um by 120.3 um), clean in the kit's KLayout DRC and
+matched in LVS. The block benches at the crossings of the ranges are in
+doc/crossings.md, run before the pads and the redraw. signoff/pending lists
+every row still missed, with its reason, and doc/failures.md the causes found
+so far.
 
 ![Mixer core layout](doc/plots/core_layout.png)
 
@@ -135,9 +135,9 @@ benches/model_lo.sp): the transconductors' transfer under switching, each
 path's steering from the core's short-circuit output current, the LO
 crossings, the load and driver responses, the driver's compression and the
 output noise from .noise. At tt it also runs the whole circuit on transistors
-for one step near -6 dBm, and in the CI run of commit c9b67de its CIM3 there
-stands 2.09 dB from the transistors' (extracted core, limit 3 dB). Its worst
-CIM3 at -6 dBm over the corners is -67.5 dBc at sf_85C_1v08. Its figures at every corner, its
+for one step near -6 dBm, and in the CI run of commit e1eb00b its CIM3 there
+stands 2.07 dB from the transistors' (extracted core, limit 3 dB). Its worst
+CIM3 at -6 dBm over the corners is -65.6 dBc at sf_85C_1v08. Its figures at every corner, its
 LTE-20 ACLR and EVM and its noise estimate are in the datasheet
 (doc/datasheet.rst), and every figure that it prints says that it comes from
 the model. `make duty50` compares the 33 % LO with a 50 % LO on the extracted

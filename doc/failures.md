@@ -294,6 +294,20 @@ benches/crossings.toml names the core bench. `make tone` on a fresh clone now
 runs `make extracted` first (dry run on commit 507f288, and the netlist built
 alone in 9 s).
 
+### 4.9 CI over its CPU budget
+
+The CI run of commit e1eb00b took 209 CPU-minutes (205.1 user and 4.0 system
+of the children from `times`, 43 minutes on 8 cores), against 200, where the
+run of commit c9b67de took 176. From the file times of its run folders, the
+tone bench took about 61 CPU-minutes over five corners, the model benches
+about 49 with the fault that reruns eight model samples, the core bench 29,
+the wiring bench 18, the imbalance bench 17 and the lo bench 9. The TSPC
+counter has 147 transistors in the generator against 130 for the latch ring,
+and every whole-circuit transient pays for them at every corner and sample.
+The core bench at reltol 1e-3 (one `signoff sim` at tt) ran 2 of its 4
+transients in 4.3 minutes, no faster than at 1e-4, because its 2 ps step
+bounds the step count, so it was stopped and the setting kept. Not fixed.
+
 ## 5 LO generator
 
 ### 5.1 Flip-flop output rises earlier than it falls
