@@ -113,9 +113,10 @@ figures, and its configuration ends in SIGNOFF PASS.
 | Handover skew (ps) | 0.10 | 0.08 | 0.16 | 0.23 | 0.09 | at most 1 |
 
 The stretch row on 3fLO - fBB is missed at ss_m40C_1v08 and sf_85C_1v08.
-The lo3_split bench on one chain (schematic core) gives -50.7 dBc at tt with
-the generator's lines and -61.6 dBc with bench lines, and -44.5 against
--56.8 dBc at sf_85C_1v08, so the generator's line shape still sets it (design
+The lo3_split bench on one chain (extracted core, `make lo3-split` on the
+circuits of that commit) gives -48.3 dBc at tt with the generator's lines
+and -62.6 dBc with bench lines, and -42.9 against -62.5 dBc at
+ss_m40C_1v08, so the generator's line shape still sets it (design
 note "3fLO - fBB of the LO generator against bench lines"). A dump half gives
 10.7 kOhm at tt against the project's 25 kOhm, which stays pending, and does
 not decide 3fLO - fBB. The reference current settles within 0.18 to 0.90 us

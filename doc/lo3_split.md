@@ -45,7 +45,40 @@ of CI.
 
 ## 3 Results
 
-The figures below come from the schematic blocks, the core included
+The following figures come from `make lo3-split` on the extracted core with
+30 um x 1 um switches, the TSPC counter and the product's line driver (middle
+stage 20 um and 24 um, last stage 96 um and 40 um), run on the files of
+commit e72e3c9, whose circuits, benches and layout are those of commit
+e1eb00b (build/lo3_split, every corner, single runs).
+
+| Corner | LO lines | Balun output (dBc) | Core output (dBc) | Crossing below vdd (V) | Overshoot (V) | Rise (ps) | Fall (ps) | Drain step (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | generator | -48.3 | -33.3 | 0.052 | 0.050 | 35 | 36 | 48 |
+| tt | bench lines | -62.6 | -47.4 | 0.152 | 0.000 | 24 | 24 | 22 |
+| ss_m40C_1v08 | generator | -42.9 | -29.0 | 0.026 | 0.072 | 43 | 49 | 52 |
+| ss_m40C_1v08 | bench lines | -62.5 | -48.2 | 0.151 | 0.000 | 24 | 24 | 15 |
+| sf_85C_1v08 | generator | -43.2 | -30.4 | 0.046 | 0.045 | 40 | 46 | 44 |
+| sf_85C_1v08 | bench lines | -57.7 | -45.9 | 0.151 | 0.000 | 24 | 24 | 18 |
+| ff_85C_1v32 | generator | -52.9 | -36.9 | 0.091 | 0.035 | 30 | 30 | 48 |
+| ff_85C_1v32 | bench lines | -60.6 | -45.8 | 0.153 | 0.000 | 24 | 24 | 31 |
+| ff_m40C_1v32 | generator | -54.7 | -39.3 | 0.071 | 0.047 | 25 | 25 | 51 |
+| ff_m40C_1v32 | bench lines | -69.1 | -48.8 | 0.153 | 0.000 | 24 | 24 | 26 |
+
+Cost of the generator against bench lines, at the balun output.
+
+| Corner | Generator (dBc) | Bench lines (dBc) | Cost (dB) |
+|---|---|---|---|
+| tt | -48.3 | -62.6 | 14.4 |
+| ss_m40C_1v08 | -42.9 | -62.5 | 19.7 |
+| sf_85C_1v08 | -43.2 | -57.7 | 14.5 |
+| ff_85C_1v32 | -52.9 | -60.6 | 7.7 |
+| ff_m40C_1v32 | -54.7 | -69.1 | 14.3 |
+
+The generator costs 8 to 20 dB against bench lines, and misses the -45 dBc
+of the lo3_stretch row at ss_m40C_1v08 and sf_85C_1v08, as the tone bench
+does in the CI run of commit e1eb00b (-42.8 and -43.3 dBc).
+
+The runs below come from the schematic blocks, the core included
 (--schematic), with the 30 um x 1 um quad and the product's line driver of
 Design failures, 5.26 (middle stage 20 um and 24 um, last stage 96 um and
 40 um, commit 8a93aa1). Each is a single run of `signoff sim
