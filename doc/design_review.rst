@@ -345,11 +345,12 @@ covers it.
        datasheet blamed the dump halves' output resistance.
      - Serious
      - The quad's gate cut to 4/9 and the line drivers sized for it
-       (F17). The split bench on the schematic core then gives -50.7,
-       -44.5 and -45.4 dBc at tt, sf_85C_1v08 and ss_m40C_1v08 with the
-       generator's lines, against -61.6, -56.8 and -61.7 dBc with bench
-       lines. lo3_stretch stays pending at sf_85C_1v08 (Design failures,
-       5.14 to 5.16 and 5.26 to 5.28).
+       (F17). The split bench on the extracted core then gives -48.3,
+       -42.9 and -43.2 dBc at tt, ss_m40C_1v08 and sf_85C_1v08 with the
+       generator's lines, against -62.6, -62.5 and -57.7 dBc with bench
+       lines (make lo3-split on the circuits of commit e1eb00b).
+       lo3_stretch stays pending at ss_m40C_1v08 and sf_85C_1v08 (Design
+       failures, 5.14 to 5.16 and 5.26 to 5.28).
      - lo3_split bench at every corner (make lo3-split, design note
        "3fLO - fBB of the LO generator against bench lines"), and the
        lo3_stretch row at every corner on the extracted core.
@@ -452,7 +453,7 @@ degeneration (F20) are the output stage's work and are not fixed yet.
        drain steps the drain's 1 pF at the LO rate (Design failures,
        3.7). With 30 um by 1 um, -39.2 dBc worst and 43.3 dB of image
        rejection (extracted core, build/imbalance_q30), and 3fLO - fBB
-       of -50.7 dBc at tt on one chain (schematic). The generator takes
+       of -48.3 dBc at tt on one chain (extracted core). The generator takes
        13.1 mW at tt against 14.8 mW. core_dump_rout falls to 10.8 kOhm
        and stays pending.
      - irr and loft rows in eight samples, the lo rows at every corner,
