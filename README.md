@@ -65,8 +65,9 @@ The whole upconverter gives the following figures in the tone bench.
 
 The solver settings of the tone and imbalance benches, and their comparison
 with a reltol 1e-4, 2 ps run, are in doc/solver_settings.md. CIM3 below
--65 dBc is read with a 3.5 dB tolerance there. That comparison was made on
-the first drawn core and was not repeated on the present circuit. The eight
+-65 dBc is read with a 3.5 dB tolerance there. On the circuits of commit
+e1eb00b every tone figure at tt lies within that tolerance of the reference
+run, CIM3 by 0.5 dB and 3fLO - fBB by 0.22 dB. The eight
 mismatch samples of the imbalance bench at tt give an image rejection of 45.4
 to 58.5 dB (limit at least 35 dB) and an LO feedthrough of -46.4 to -39.7 dBc
 (limit at most -30 dBc).

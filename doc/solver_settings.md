@@ -23,6 +23,32 @@ margin is read against the CI figure with this tolerance in mind.
 ## 3 Comparison on the present circuit
 
 The following table compares the tone bench at tt on the circuits of commit
+e1eb00b, with the drawn core of 30 um by 1 um switches (fingers merged), the
+TSPC counter and the other blocks on their schematics. The reference column
+is one `signoff sim ... tone --corner tt --at reference=1` run (reltol 1e-4,
+2 ps maximum step, build/tone_reference) on those circuits. The CI column is
+the tone bench at tt in the CI run of commit e1eb00b.
+
+| Figure | Reference | CI settings | Difference |
+|---|---|---|---|
+| SSB gain at 100 mVpp (dB) | 9.609 | 9.609 | 0.000 |
+| Wanted over image at 100 mVpp (dB) | 64.90 | 65.04 | +0.14 |
+| CIM3 at -6 dBm (dBc) | -72.94 | -72.44 | +0.50 |
+| 3fLO - fBB at -6 dBm (dBc) | -47.85 | -48.07 | -0.22 |
+| Image rejection at -6 dBm (dB) | 65.53 | 65.76 | +0.23 |
+| LO feedthrough at -6 dBm (dBc) | -67.62 | -67.65 | -0.03 |
+| Output 1 dB compression (dBm) | +2.268 | +2.266 | -0.002 |
+| Supply power (mW) | 36.387 | 36.401 | +0.014 |
+| Transconductor VDS - VDSAT (V) | 0.1558 | 0.1558 | 0.0000 |
+| Largest VDS or VGS (V) | 1.2255 | 1.2258 | +0.0003 |
+
+Every figure lies within the tolerance of section 2. The reference run took
+26 minutes with two other simulations on the machine, against 12 minutes for
+the CI run's tt tone bench with eight.
+
+## 4 Comparison on the first drawn core
+
+The following table compares the tone bench at tt on the circuits of commit
 a2c8b8b, with the drawn core (fingers merged) and the other blocks on their
 schematics. The reference column is one `make tone-reference` run
 (`signoff sim ... tone --corner tt --at reference=1`), with reltol 1e-4 and a
@@ -48,7 +74,7 @@ with other simulations on the machine. CIM3 moved by 3.1 dB at -71 dBc, within
 the tolerance of section 2 but more than on the first cut, where it sat at
 -65 dBc and moved by 0.1 dB.
 
-## 4 Comparison on the first cut
+## 5 Comparison on the first cut
 
 The following table compares the first cut (commit 5336135, schematic) at tt.
 The reference column is that commit's CI run, with reltol 1e-4, a 2 ps
