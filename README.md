@@ -47,7 +47,8 @@ bias are schematics. Every configuration ends in SIGNOFF OPEN or PASS, and
 every binding row is met at every corner. That run took 43 minutes on 8 cores
 and 209 CPU-minutes (205.1 user and 4.0 system of the children from `times`),
 over the budget of 200, which signoff/pending lists. The commits after it
-change documents, and add the comparison of 5.28 in the design failures. The
+change documents, the pending list's text and the plots, and record runs made
+on its circuits (the 3fLO - fBB split and the solver reference). The
 datasheet (doc/datasheet.rst) gives the figures by row, with the model's.
 
 The whole upconverter gives the following figures in the tone bench.
