@@ -773,6 +773,10 @@ The following rows stay open in signoff/pending, each with its best figure.
      - The LO generator and the bias block are not drawn yet.
    * - coil
      - The tuned load with its coil is later work.
+   * - ci_cpu_budget
+     - The CI run of commit e1eb00b took 209 CPU-minutes against 200, as
+       the TSPC counter adds 17 transistors to every whole-circuit
+       transient. No cut has been run through CI yet.
 
 Other limitations are as follows. The LO generator, driver and bias are
 simulated as schematics with estimated wire loads. The noise figures are
