@@ -773,6 +773,13 @@ The following rows stay open in signoff/pending, each with its best figure.
      - The LO generator and the bias block are not drawn yet.
    * - coil
      - The tuned load with its coil is later work.
+   * - netlist_reduction_heads
+     - The merged core netlist of the long benches joins each
+       degeneration's rsil segments and drops their joints' contact heads,
+       about 4.9 % of a unit's resistance (design review, F18).
+   * - driver_degeneration
+     - The output driver carries no source degeneration, so its gain
+       follows mobility (design review, F20).
    * - ci_cpu_budget
      - The CI run of commit e1eb00b took 209 CPU-minutes against 200, as
        the TSPC counter adds 17 transistors to every whole-circuit
