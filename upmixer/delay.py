@@ -47,13 +47,19 @@ def line_mux_block(text):
     return start, end
 
 
+def stage_widths(text, drain, gate):
+    """Pull-up and pull-down widths in um of the line mux's inverter from gate to drain."""
+    start, end = line_mux_block(text)
+    pattern = re.compile(rf"^XM\d+ +{drain} +{gate} +\S+ +\S+ +sg13_lv_(pmos|nmos) +w=([\d.]+)u", re.M)
+    widths = {kind: float(width) for kind, width in pattern.findall(text[start:end])}
+    if set(widths) != {"pmos", "nmos"}:
+        raise SizingError(f"lo_gen.sp has no line_mux stage from {gate} to {drain} with one pull-up and one pull-down")
+    return widths
+
+
 def final_stage(text):
     """Pull-up and pull-down widths in um of the line mux's last stage."""
-    start, end = line_mux_block(text)
-    widths = {kind: float(width) for _, kind, width, _, _ in FINAL_STAGE.findall(text[start:end])}
-    if set(widths) != {"pmos", "nmos"}:
-        raise SizingError("lo_gen.sp has no line_mux last stage with one pull-up and one pull-down")
-    return widths
+    return stage_widths(text, "out", "b")
 
 
 def with_final_stage(text, pull_up_um, pull_down_um):

@@ -9,7 +9,6 @@ import sys
 from upmixer import delay, kit, plan
 
 CIRCUITS = kit.ROOT / "circuits"
-MIDDLE_STAGE = re.compile(r"^XM\d+ +b +a +\S+ +\S+ +sg13_lv_(pmos|nmos) +w=([\d.]+)u", re.M)
 
 # The last stage is sized for its rise into two 30 um x 1 um switch gates at
 # the slow corner, and its pull-down for the same drive as its pull-up at tt.
@@ -85,14 +84,6 @@ def middle_stage(pull_up_um, pull_down_um):
     return round(pull_up_um * MIDDLE_PULL_UP_SHARE), round(pull_down_um * MIDDLE_PULL_DOWN_SHARE)
 
 
-def held_middle_stage(text):
-    start, end = delay.line_mux_block(text)
-    widths = {kind: float(width) for kind, width in MIDDLE_STAGE.findall(text[start:end])}
-    if set(widths) != {"pmos", "nmos"}:
-        raise kit.SimulationError("lo_gen.sp has no line_mux middle stage with one pull-up and one pull-down")
-    return widths
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     gates = switch_gates()
@@ -108,7 +99,7 @@ def main(argv=None):
     print(f"Line driver middle stage: pull-up {middle_up:g} um, pull-down {middle_down:g} um")
     text = (CIRCUITS / "lo_gen.sp").read_text()
     held = delay.final_stage(text)
-    held_middle = held_middle_stage(text)
+    held_middle = delay.stage_widths(text, "b", "a")
     print(f"lo_gen.sp holds last stage {held['pmos']:g} um and {held['nmos']:g} um, "
           f"middle stage {held_middle['pmos']:g} um and {held_middle['nmos']:g} um")
     agree = (held["pmos"] == pull_up and held["nmos"] == pull_down
