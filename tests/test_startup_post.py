@@ -13,19 +13,27 @@ RAMP_END = 100e-6
 STOP = 105e-6
 
 
+RAMPS = {"fast": 10e-9, "slow": RAMP_END, "ramp3": 3e-6, "ramp10": 10e-6, "ramp30": 30e-6}
+
+
 def write_case(folder, fast_rise=0.5e-6, slow_rise=0.2e-6, fast_final=1.0, slow_final=1.0,
-               stop=STOP, span=True, corner="tt", fast_shape=None):
-    """Writes a record, its span file and a reference file; currents rise linearly after the ramps."""
+               stop=STOP, span=True, corner="tt", fast_shape=None, rises=None, zero_final=1.0):
+    """Writes a record, its span file and a reference file; currents rise linearly after each start."""
+    rises = {"fast": fast_rise, "slow": slow_rise, "ramp3": 0.1e-6, "ramp10": 0.1e-6, "ramp30": 0.1e-6,
+             "zero": 0.1e-6, **(rises or {})}
     time = np.concatenate([np.linspace(0, RAMP_END - 20e-9, 2000), np.arange(RAMP_END - 10e-9, stop + 0.5e-9, 1e-9)])
-    fast_supply = VDD * np.clip((time - (RAMP_END - 10e-9)) / 10e-9, 0, 1)
-    slow_supply = VDD * np.clip(time / RAMP_END, 0, 1)
+    supplies, currents = [], []
     after = np.clip(time - RAMP_END, 0, None)
-    fast = REFERENCE_UA * 1e-6 * fast_final * np.clip(after / fast_rise, 0, 1)
-    slow = REFERENCE_UA * 1e-6 * slow_final * np.clip(after / slow_rise, 0, 1)
+    for name, ramp in RAMPS.items():
+        supplies.append(VDD * np.clip((time - (RAMP_END - ramp)) / ramp, 0, 1))
+        final = {"fast": fast_final, "slow": slow_final}.get(name, 1.0)
+        currents.append(REFERENCE_UA * 1e-6 * final * np.clip(after / rises[name], 0, 1))
     if fast_shape is not None:
-        fast = fast_shape(time, after)
+        currents[0] = fast_shape(time, after)
+    supplies.append(np.full_like(time, VDD))
+    currents.append(REFERENCE_UA * 1e-6 * zero_final * np.clip(time / rises["zero"], 0, 1))
     columns = []
-    for column in (fast_supply, slow_supply, fast, slow):
+    for column in supplies + currents:
         columns += [time, column]
     np.savetxt(folder / startup_post.RECORD, np.column_stack(columns), fmt="%.9e")
     if span:
@@ -40,10 +48,18 @@ def run(folder, reference, monkeypatch, corner="tt"):
     return startup_post.main([str(folder), str(reference)])
 
 
-def figure(capsys):
-    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_us = ")]
-    assert len(lines) == 1
-    return float(lines[0].split(" = ")[1])
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            key, value = line.split(" = ")
+            assert key not in found
+            found[key] = float(value)
+    return found
+
+
+def figure(capsys, name="settle_us"):
+    return figures(capsys)[name]
 
 
 # ----------------------------------------------------------------------------
@@ -83,6 +99,40 @@ def test_settled_before_the_ramp_end_is_zero(tmp_path, monkeypatch, capsys):
     reference = write_case(tmp_path, slow_rise=1e-12, fast_shape=early)
     assert run(tmp_path, reference, monkeypatch) == 0
     assert figure(capsys) == pytest.approx(0.0, abs=0.002)
+
+
+@pytest.mark.parametrize("copy", ["ramp3", "ramp10", "ramp30"])
+def test_each_intermediate_ramp_has_its_own_figure(tmp_path, monkeypatch, capsys, copy):
+    reference = write_case(tmp_path, rises={copy: 1.5e-6})
+    assert run(tmp_path, reference, monkeypatch) == 0
+    found = figures(capsys)
+    assert found[f"{copy}_settle_us"] == pytest.approx(0.98 * 1.5, abs=0.002)
+    assert found["settle_us"] == pytest.approx(0.49, abs=0.002)
+    others = [key for key in found if key.startswith("ramp") and key != f"{copy}_settle_us"]
+    assert len(others) == 2 and all(found[key] < 0.1 for key in others)
+
+
+def test_zero_current_copy_is_timed_from_the_release(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path, rises={"zero": 3e-6})
+    assert run(tmp_path, reference, monkeypatch) == 0
+    # the record's step before the ramps' end is 50 ns
+    assert figure(capsys, "zero_settle_us") == pytest.approx(0.98 * 3, abs=0.06)
+
+
+def test_zero_current_copy_that_stays_off_prints_run_length(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path, zero_final=0.0)
+    assert run(tmp_path, reference, monkeypatch) == 0
+    assert figure(capsys, "zero_settle_us") == pytest.approx(STOP * 1e6, abs=1e-6)
+
+
+def test_zero_current_copy_without_its_supply_fails(tmp_path, monkeypatch, capsys):
+    reference = write_case(tmp_path)
+    path = tmp_path / startup_post.RECORD
+    data = np.loadtxt(path)
+    data[:, 11] = VDD * np.clip(data[:, 0] / RAMP_END, 0, 1)
+    np.savetxt(path, data, fmt="%.9e")
+    assert run(tmp_path, reference, monkeypatch) != 0
+    assert no_figure(capsys)
 
 
 # ----------------------------------------------------------------------------

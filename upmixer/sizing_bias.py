@@ -88,7 +88,7 @@ def opened_loop(corner, resistor_length_um=None):
     cards = {name: device(BIAS, name) for name in names}
     if resistor_length_um is not None:
         cards["XR1"][2]["l"] = f"{resistor_length_um:.3f}u"
-    _, probe_model, probe_parameters = device(STARTUP, "XMprobe_fast")
+    _, probe_model, probe_parameters = device(STARTUP, "XMprobe")
 
     def as_built(name):
         nodes, model, parameters = cards[name]

@@ -1,7 +1,11 @@
 # ----------------------------------------------------------------------------
 # startup_post.py  settling time of the bias reference after power-up
 # ----------------------------------------------------------------------------
-"""Prints settle_us from the record that the startup bench wrote.
+"""Prints the settling times of the copies that the startup bench wrote.
+
+settle_us is the worse of the 10 ns and 100 us ramps. Each other copy prints
+its own figure: the 3, 10 and 30 us ramps from the end of their ramp, and the
+zero-current copy, whose supply is up from the start, from the release at 0.
 
 Usage: python3 -m upmixer.startup_post [run folder]
 """
@@ -19,10 +23,20 @@ from upmixer import kit
 RECORD = "startup.txt"
 SPAN = "startup_span.txt"
 REFERENCE = kit.ROOT / "upmixer" / "data" / "reference_current.toml"
-COLUMNS = 4
 SETTLED = 0.02
 DEAD = 0.20
 RAMP_DONE = 1e-4
+
+# copy name, figure, ramped; in the record's column order
+COPIES = (
+    ("fast ramp", "settle_us", True),
+    ("slow ramp", "settle_us", True),
+    ("3 us ramp", "ramp3_settle_us", True),
+    ("10 us ramp", "ramp10_settle_us", True),
+    ("30 us ramp", "ramp30_settle_us", True),
+    ("zero-current state", "zero_settle_us", False),
+)
+COLUMNS = 2 * len(COPIES)
 
 
 class RecordError(RuntimeError):
@@ -45,7 +59,7 @@ def read_span(path):
 
 
 def read_record(path, stop):
-    """Returns time, the two supplies and the two probe currents."""
+    """Returns time, the copies' supplies and their probe currents."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -72,7 +86,8 @@ def read_record(path, stop):
         raise RecordError(f"{path}: time does not increase")
     if time[-1] < stop * (1 - 1e-9):
         raise RecordError(f"{path}: ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s")
-    return time, data[:, 1::2][:, :2].T, data[:, 1::2][:, 2:].T
+    values = data[:, 1::2].T
+    return time, values[:len(COPIES)], values[len(COPIES):]
 
 
 def expected_current(corner, reference=REFERENCE):
@@ -106,23 +121,34 @@ def settle_time(time, current, expected, start):
     return time[outside[-1] + 1] - start
 
 
-def settle_us(time, supplies, currents, expected, start):
-    """Worst settling time of the copies in microseconds, and one note a copy."""
-    slowest = max(ramp_end(time, supply) for supply in supplies)
-    if abs(slowest - start) > 0.01 * start:
-        raise RecordError(f"the supplies finish ramping at {slowest:.6g} s, not at {start:.6g} s")
-    run_length = time[-1] - start
-    worst, notes = 0.0, []
-    for name, current in zip(("fast ramp", "slow ramp"), currents):
+def copy_start(time, supply, ramped, ramp_stop):
+    """Time from which a copy is judged: its ramp's end, or 0 for a supply that is up."""
+    if not ramped:
+        final = supply[-1]
+        if final <= 0 or np.any(np.abs(supply / final - 1) > RAMP_DONE):
+            raise RecordError("the zero-current copy's supply is not up from the start")
+        return time[0]
+    end = ramp_end(time, supply)
+    if abs(end - ramp_stop) > 0.01 * ramp_stop:
+        raise RecordError(f"a supply finishes ramping at {end:.6g} s, not at {ramp_stop:.6g} s")
+    return ramp_stop
+
+
+def settle_us(time, supplies, currents, expected, ramp_stop):
+    """Worst settling time of each figure in microseconds, and one note a copy."""
+    figures, notes = {}, []
+    for (name, figure, ramped), supply, current in zip(COPIES, supplies, currents):
+        start = copy_start(time, supply, ramped, ramp_stop)
+        run_length = time[-1] - start
         final = current[-1] / expected - 1
         found = settle_time(time, current, expected, start)
         if abs(final) > DEAD or found is None:
             notes.append(f"{name}: ends {final:+.1%} from {expected * 1e6:.3f} uA, never settles; run length printed")
             found = run_length
         else:
-            notes.append(f"{name}: settles {found * 1e6:.3f} us after the ramps, ends {final:+.2%} off")
-        worst = max(worst, found)
-    return worst * 1e6, notes
+            notes.append(f"{name}: settles {found * 1e6:.3f} us after its start, ends {final:+.2%} off")
+        figures[figure] = max(figures.get(figure, 0.0), found * 1e6)
+    return figures, notes
 
 
 def main(argv=None):
@@ -136,13 +162,14 @@ def main(argv=None):
         expected = expected_current(corner, reference)
         start, stop = read_span(folder / SPAN)
         time, supplies, currents = read_record(folder / RECORD, stop)
-        value, notes = settle_us(time, supplies, currents, expected, start)
+        figures, notes = settle_us(time, supplies, currents, expected, start)
     except RecordError as error:
         print(f"startup_post failed: {error}", file=sys.stderr)
         return 1
     for note in notes:
         print(note)
-    print(f"settle_us = {value:.4f}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4f}")
     return 0
 
 
