@@ -6,9 +6,10 @@ PYTHON    ?= python3
 SIGNOFF   ?= signoff
 CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
+CORNERS   := tt,ss_m40C_1v08,sf_85C_1v08,ff_85C_1v32,ff_m40C_1v32
 CROSSINGS := fs_m40C_1v08,fs_85C_1v08,ff_85C_1v08,ss_m40C_1v08_bcs,ff_85C_1v32_wcs
 
-.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 wiring core-rc lo3-split datasheet gds extracted test signoff check clean
+.PHONY: deps sizes tone imbalance startup lo core driver tone-reference crossings duty50 startup-top wiring core-rc lo3-split datasheet gds extracted test signoff check clean
 
 # Python packages that the product code and its tests import
 deps:
@@ -52,6 +53,10 @@ duty50: deps $(CORE_MERGED)
 	$(SIGNOFF) sim benches/duty50.toml duty50 --corner tt,ff_m40C_1v32 --at duty=33,50 -j 2 --out build/duty50
 	$(PYTHON) -m upmixer.duty50_post --summary build/duty50 tt,ff_m40C_1v32 build/duty50/summary.md
 
+# bias start-up in the whole upconverter at every corner, outside CI
+startup-top: deps $(CORE_MERGED)
+	$(SIGNOFF) sim benches/startup_top.toml startup_top --corner $(CORNERS) --at ramp=10n,3u,10u,30u,100u,0 -j 2 --out build/startup_top
+
 # wiring bench at tt on the core extracted with resistance
 wiring: gds
 	$(SIGNOFF) sim signoff/mixer_core_rc.toml wiring --corner tt --out build/wiring
@@ -61,7 +66,6 @@ core-rc: deps gds
 	$(SIGNOFF) sim benches/core_rc.toml core --corner tt,ff_85C_1v32 -j 2 --out build/core_rc
 
 # 3fLO - fBB of the LO generator against bench lines on the extracted core, outside CI
-CORNERS := tt,ss_m40C_1v08,sf_85C_1v08,ff_85C_1v32,ff_m40C_1v32
 lo3-split: deps $(CORE_MERGED)
 	$(SIGNOFF) sim benches/lo3_split.toml lo3_split --corner $(CORNERS) --at generator=1,0 -j 2 --out build/lo3_split
 	$(PYTHON) -m upmixer.split_post --summary build/lo3_split $(CORNERS) build/lo3_split/summary.md

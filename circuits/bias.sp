@@ -30,12 +30,15 @@ XC2  ngate vss   cap_cmim w=37u l=37u                      $ 2 pF
 * Start-up
 * ----------------------------------------------------------------------------
 
-* A weak pull-up holds kick high while the core is off, so XM7 pulls pgate
-* down into ngate. XM6 turns XM7 off once ngate is up. XM6 is long and narrow,
-* so that it outsinks the pull-up only near the running ngate.
-XM5  kick  vss   vdd   vdd sg13_lv_pmos w=0.5u l=10u ng=1  $ about 2 uA pull-up
-XM6  kick  ngate vss   vss sg13_lv_nmos w=1u   l=4u ng=1   $ outsinks the pull-up only near the running ngate
-XM7  pgate kick  ngate vss sg13_lv_nmos w=8u   l=0.5u ng=2 $ off once kick falls
+* kick compares the core's current with XM4's. XM22 under XM6 copies half of
+* XM1 under its cascode and sinks kick, against a weak pull-up and an eighth of
+* XM4. While XM7 carries XM4's current, or the cascodes starve the core with
+* ngate up, kick stays high and XM7 keeps pulling pgate down.
+XM5  kick  vss   vdd   vdd sg13_lv_pmos w=0.5u  l=10u ng=1  $ about 2 uA, lifts kick with no current
+XM23 kick  pgate vdd   vdd sg13_lv_pmos w=1.25u l=1u ng=1   $ XM4 / 8
+XM6  kick  vgate skick vss sg13_lv_nmos w=2.4u  l=0.13u ng=2 $ half of XM20
+XM22 skick ngate vss   vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ half of XM1, 12 uA running
+XM7  pgate kick  vss   vss sg13_lv_nmos w=1u    l=1u ng=1   $ weak, so it leaks nothing at ff_85C_1v32
 
 * ----------------------------------------------------------------------------
 * Baseband common mode

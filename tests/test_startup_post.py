@@ -206,3 +206,37 @@ def test_supply_that_never_ramps_fails(tmp_path, monkeypatch, capsys):
     np.savetxt(path, data, fmt="%.9e")
     assert run(tmp_path, reference, monkeypatch) != 0
     assert no_figure(capsys)
+
+
+# ----------------------------------------------------------------------------
+# Whole upconverter, one copy
+# ----------------------------------------------------------------------------
+
+def write_top(folder, start, rise, stop=30e-6, final=1.0):
+    """One copy, ramped from 1 us to start, or up from 0 when start is 0."""
+    time = np.arange(0, stop + 0.5e-9, 2e-9)
+    if start > 0:
+        supply = VDD * np.clip((time - 1e-6) / (start - 1e-6), 0, 1)
+    else:
+        supply = np.full_like(time, VDD)
+    current = REFERENCE_UA * 1e-6 * final * np.clip((time - start) / rise, 0, 1)
+    np.savetxt(folder / startup_post.TOP_RECORD, np.column_stack([time, supply, time, current]), fmt="%.9e")
+    (folder / startup_post.TOP_SPAN).write_text(f"{start:g} {stop:g}\n")
+    reference = folder / "reference.toml"
+    reference.write_text(f"[tt]\nloop_ua = 24.8\nprobe_ua = {REFERENCE_UA}\n")
+    return reference
+
+
+@pytest.mark.parametrize("start", [11e-6, 0.0])
+def test_top_copy_is_timed_from_its_start(tmp_path, monkeypatch, capsys, start):
+    reference = write_top(tmp_path, start, rise=1e-6)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert startup_post.main(["top", str(tmp_path), str(reference)]) == 0
+    assert figure(capsys) == pytest.approx(0.98, abs=0.004)
+
+
+def test_top_copy_that_stays_off_prints_run_length(tmp_path, monkeypatch, capsys):
+    reference = write_top(tmp_path, 11e-6, rise=1e-6, final=0.0)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert startup_post.main(["top", str(tmp_path), str(reference)]) == 0
+    assert figure(capsys) == pytest.approx(19.0, abs=0.004)

@@ -7,7 +7,10 @@ settle_us is the worse of the 10 ns and 100 us ramps. Each other copy prints
 its own figure: the 3, 10 and 30 us ramps from the end of their ramp, and the
 zero-current copy, whose supply is up from the start, from the release at 0.
 
-Usage: python3 -m upmixer.startup_post [run folder]
+The startup_top bench (argument top) holds one copy, the whole upconverter,
+ramped or released from the zero-current state, and prints its settle_us.
+
+Usage: python3 -m upmixer.startup_post [top] [run folder]
 """
 
 import math
@@ -22,6 +25,8 @@ from upmixer import kit
 
 RECORD = "startup.txt"
 SPAN = "startup_span.txt"
+TOP_RECORD = "startup_top.txt"
+TOP_SPAN = "startup_top_span.txt"
 REFERENCE = kit.ROOT / "upmixer" / "data" / "reference_current.toml"
 SETTLED = 0.02
 DEAD = 0.20
@@ -36,7 +41,6 @@ COPIES = (
     ("30 us ramp", "ramp30_settle_us", True),
     ("zero-current state", "zero_settle_us", False),
 )
-COLUMNS = 2 * len(COPIES)
 
 
 class RecordError(RuntimeError):
@@ -47,18 +51,18 @@ class RecordError(RuntimeError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_span(path):
+def read_span(path, zero_start=False):
     try:
         words = Path(path).read_text().split()
         ramp_end, stop = (float(word) for word in words)
     except (OSError, ValueError) as error:
         raise RecordError(f"{path}: no ramp end and stop time ({error})") from None
-    if not 0 < ramp_end < stop:
+    if not (0 <= ramp_end if zero_start else 0 < ramp_end) or not ramp_end < stop:
         raise RecordError(f"{path}: ramp end {ramp_end} and stop {stop} are out of order")
     return ramp_end, stop
 
 
-def read_record(path, stop):
+def read_record(path, stop, copies=len(COPIES)):
     """Returns time, the copies' supplies and their probe currents."""
     try:
         text = Path(path).read_text()
@@ -73,8 +77,8 @@ def read_record(path, stop):
             values = [float(word) for word in words]
         except ValueError:
             raise RecordError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 2 * COLUMNS or not all(map(math.isfinite, values)):
-            raise RecordError(f"{path}:{number}: expected {2 * COLUMNS} finite numbers, found {len(values)}")
+        if len(values) != 4 * copies or not all(map(math.isfinite, values)):
+            raise RecordError(f"{path}:{number}: expected {4 * copies} finite numbers, found {len(values)}")
         rows.append(values)
     if len(rows) < 3:
         raise RecordError(f"{path}: {len(rows)} rows")
@@ -87,7 +91,7 @@ def read_record(path, stop):
     if time[-1] < stop * (1 - 1e-9):
         raise RecordError(f"{path}: ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s")
     values = data[:, 1::2].T
-    return time, values[:len(COPIES)], values[len(COPIES):]
+    return time, values[:copies], values[copies:]
 
 
 def expected_current(corner, reference=REFERENCE):
@@ -134,10 +138,10 @@ def copy_start(time, supply, ramped, ramp_stop):
     return ramp_stop
 
 
-def settle_us(time, supplies, currents, expected, ramp_stop):
+def settle_us(time, supplies, currents, expected, ramp_stop, copies=COPIES):
     """Worst settling time of each figure in microseconds, and one note a copy."""
     figures, notes = {}, []
-    for (name, figure, ramped), supply, current in zip(COPIES, supplies, currents):
+    for (name, figure, ramped), supply, current in zip(copies, supplies, currents):
         start = copy_start(time, supply, ramped, ramp_stop)
         run_length = time[-1] - start
         final = current[-1] / expected - 1
@@ -153,6 +157,8 @@ def settle_us(time, supplies, currents, expected, ramp_stop):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    top = bool(argv) and argv[0] == "top"
+    argv = argv[1:] if top else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
     corner = os.environ.get("SIGNOFF_CORNER")
     reference = Path(argv[1]) if len(argv) > 1 else REFERENCE
@@ -160,9 +166,15 @@ def main(argv=None):
         if not folder.name or not corner:
             raise RecordError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
         expected = expected_current(corner, reference)
-        start, stop = read_span(folder / SPAN)
-        time, supplies, currents = read_record(folder / RECORD, stop)
-        figures, notes = settle_us(time, supplies, currents, expected, start)
+        if top:
+            start, stop = read_span(folder / TOP_SPAN, zero_start=True)
+            time, supplies, currents = read_record(folder / TOP_RECORD, stop, copies=1)
+            copies = (("upconverter", "settle_us", start > 0),)
+        else:
+            start, stop = read_span(folder / SPAN)
+            time, supplies, currents = read_record(folder / RECORD, stop)
+            copies = COPIES
+        figures, notes = settle_us(time, supplies, currents, expected, start, copies)
     except RecordError as error:
         print(f"startup_post failed: {error}", file=sys.stderr)
         return 1
