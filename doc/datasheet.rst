@@ -209,8 +209,8 @@ The following table gives the rows of the specification.
      - extracted
    * - Reference current settled after the supply ramp
      - ≤ 2 µs
-     - 0.90 µs
-     - ss_m40C_1v08
+     - 0.26 µs
+     - sf_85C_1v08
      - schematic
    * - CIM3 at −6 dBm output, stretch
      - ≤ −60 dBc
@@ -280,6 +280,16 @@ the budgets that the specification's rows need.
      - 2
      - tt, ss_m40C_1v08, sf_85C_1v08
      - extracted
+   * - Reference current settled after a 3, 10 or 30 µs supply ramp
+     - ≤ 2 µs
+     - 0 µs
+     - every corner
+     - schematic
+   * - Reference current settled after release from the zero-current state
+     - ≤ 2 µs
+     - 1.06 µs
+     - sf_85C_1v08
+     - schematic
    * - vcm loop gain at low frequency
      - ≥ 20 dB
      - 22.2 dB
@@ -330,6 +340,16 @@ the budgets that the specification's rows need.
      - −39.7 dBc
      - tt, sample 7
      - model
+
+The three start-up rows are from the startup bench at the five corners on
+commit 6e6ddb2, which changed the bias block's start-up after the CI run.
+The bench runs the bias with the driver and transconductor gates as its
+loads, under supply ramps of 10 ns, 3 µs, 10 µs, 30 µs and 100 µs, and
+released with the supply up from the zero-current state (pgate held at vdd,
+ngate, vgate, vcm and nbias at 0). The whole upconverter with the clocks
+stopped gives the same cases within 0.25 µs of every ramp and within 0.48
+to 1.15 µs of the release (`make startup-top`, extracted core, same
+commit).
 
 The following table gives the whole circuit's main figures at each corner.
 

@@ -121,8 +121,10 @@ and -62.6 dBc with bench lines, and -42.9 against -62.5 dBc at
 ss_m40C_1v08, so the generator's line shape still sets it (design
 note "3fLO - fBB of the LO generator against bench lines"). A dump half gives
 10.7 kOhm at tt against the project's 25 kOhm, which stays pending, and does
-not decide 3fLO - fBB. The reference current settles within 0.18 to 0.90 us
-of the slower supply ramp (limit 2 us), and the vcm loop has 22.2 to 24.1 dB
+not decide 3fLO - fBB. The reference current settles within 0.27 us of
+supply ramps from 10 ns to 100 us, and within 1.06 us of a release from the
+zero-current state with the supply up (limit 2 us, startup bench at the five
+corners on commit 6e6ddb2, schematic), and the vcm loop has 22.2 to 24.1 dB
 of loop gain and 91 to 93 degrees of phase margin over the corners. The drawn
 core is 65,398 um2 (543.8 um by 120.3 um), clean in the kit's KLayout DRC and
 matched in LVS. The block benches at the crossings of the ranges are in
@@ -179,6 +181,7 @@ The other targets are as follows.
 | make lo, core, driver, startup, imbalance | Runs one bench at tt |
 | make wiring | Runs the wiring bench at tt on the core extracted with resistance |
 | make core-rc | Runs the core bench at tt and ff_85C_1v32 on the core extracted with resistance, finger by finger |
+| make startup-top | Runs the bias start-up cases in the whole upconverter, clocks stopped, at every corner |
 | make lo3-split | Runs one chain with the generator's LO lines and with bench lines at every corner, and writes build/lo3_split/summary.md |
 
 ## 3 Files
@@ -188,7 +191,7 @@ The project is laid out as the following table shows.
 | Folder | Contents |
 |---|---|
 | circuits/ | One subcircuit a block, hand-written SPICE, and the top level upconverter.sp |
-| benches/ | ngspice decks of the tone, imbalance, startup, lo, core, driver, model and duty50 benches, and the crossing corners |
+| benches/ | ngspice decks of the tone, imbalance, startup, startup_top, lo, core, driver, model and duty50 benches, and the crossing corners |
 | layout/ | The mixer core's gdstk layout script, its PCell runner, the finger merge and the layout picture |
 | upmixer/ | Sizing scripts, FFT and sideband code, loop-gain bench, post-processing of the benches, the behavioural model with its bench and LTE-20 code, and the plot generator |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |

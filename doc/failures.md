@@ -77,6 +77,31 @@ current, as XM10 does at the crossing, and the reference currents were
 written again. The startup bench then gave 0.19 to 0.92 us over the five
 corners (schematic).
 
+### 1.9 Reference held off by its own cascodes
+
+The start-up took ngate's voltage as proof of current. With the cascodes of
+1.7, ngate can stand high while the cascodes' gate line, which only XM10
+charges from pgate, holds the core off. After supply ramps of 3 to 30 us
+the reference crept up on subthreshold gain for 2.8 to 3.4 us at
+ss_m40C_1v08, and from the zero-current state it never started, at every
+corner (startup bench, commit fbcc06e, schematic). The bench had ramped the
+supply in 10 ns and 100 us only, and both of those started in time.
+
+A PMOS mirror of pgate as the kick's sense, with XM7 still into ngate,
+mended the ramps but not the zero-current state, since pgate and ngate then
+rose to vdd together with nothing to sink them. With XM7 to vss the kick
+regulated itself at a third of the current, because the sense read XM7's own
+current, and the release took 1.68 us at ss_m40C_1v08. A cascoded copy of
+XM1 against the pull-up alone let go on the cascodes' overshoot and took
+1.23 us. XM7 of 8 um by 0.5 um to vss leaked 2.2 % of the reference current
+at ff_85C_1v32.
+
+The kick now compares a cascoded copy of half of XM1 with the pull-up and an
+eighth of XM4, and XM7 (1 um by 1 um) pulls pgate to vss until the core
+carries XM4's current. Every ramp settles within 0.27 us and the release
+within 1.06 us at the five corners (startup bench, commit 6e6ddb2,
+schematic), and within 1.15 us in the whole upconverter (make startup-top).
+
 ## 2 Output driver
 
 ### 2.1 Coupling loss of 1.66 dB
