@@ -58,7 +58,8 @@ The pins of the upconverter subcircuit are as follows.
      - 3xLO clock of path I (2.346 GHz), differential, full swing
    * - ck3q_p, ck3q_n
      - Input
-     - 3xLO clock of path Q, a quarter 3xLO period after ck3i
+     - 3xLO clock of path Q, a quarter 3xLO period after ck3i, with the
+       same duty cycle as ck3i
    * - rf_p, rf_n
      - Output
      - Open drains of the output driver, to the balun's primary, each on a
@@ -127,11 +128,18 @@ sign-off corners span.
      - 50
      -
      - Ω
-   * - Load, differential, through the balun (Q of 20)
+   * - Load, differential, through a centre-tapped balun of 4:1 impedance
+       ratio (400 nH primary, 100 nH secondary, Q of 20)
      -
      - 100
      -
      - Ω
+
+The balun presents the 100 Ω load as 400 Ω across rf_p and rf_n, and the
+gain and compression figures hold for this ratio. ck3i and ck3q must have
+equal duty cycles. The I/Q skew and image rejection figures hold for equal
+duties, because a duty difference between the two clocks shifts the I/Q
+phase. The lo bench's 5 % duty error is applied to both clocks alike.
 
 The sign-off corners are tt (27 °C, 1.20 V), ss_m40C_1v08, sf_85C_1v08,
 ff_85C_1v32 and ff_m40C_1v32, with the kit's worst-case passives at the slow

@@ -2,11 +2,12 @@
 
 This IP translates baseband I and Q to 782 MHz on IHP SG13G2 (sg13_lv devices,
 1.2 V) and drives the 100 Ω differential input of an off-chip power amplifier
-through a centre-tapped balun. Its LO is a 33 % duty-cycle four-phase LO made on
-chip from the 3xLO clocks. The three-level drive of each double-balanced quad
-then has no third harmonic, so CIM3 is met without a 3LO filter. The output is
-I·cos(ωt) − Q·sin(ωt), so a baseband with I = cos(bt) and Q = +sin(bt) comes
-out on the upper sideband.
+through a centre-tapped balun of 4:1 impedance ratio (400 nH primary, 100 nH
+secondary, Q of 20), for which the gain and compression figures hold. Its LO
+is a 33 % duty-cycle four-phase LO made on chip from the 3xLO clocks. The
+three-level drive of each double-balanced quad then has no third harmonic, so
+CIM3 is met without a 3LO filter. The output is I·cos(ωt) − Q·sin(ωt), so a
+baseband with I = cos(bt) and Q = +sin(bt) comes out on the upper sideband.
 
 ```
 bbi_p/n ─▶ gm I ─▶ quad I + dump I ─┐
@@ -74,7 +75,8 @@ to 58.5 dB (limit at least 35 dB) and an LO feedthrough of -46.4 to -39.7 dBc
 (limit at most -30 dBc).
 
 The LO generator bench, with the drawn core as its load, gives the following
-figures. Start and slack include runs with a 5 % clock duty error.
+figures. Start and slack include runs with a 5 % duty error on both clocks
+alike.
 
 | Figure | tt | ss_m40C_1v08 | sf_85C_1v08 | ff_85C_1v32 | ff_m40C_1v32 | Limit |
 |---|---|---|---|---|---|---|
