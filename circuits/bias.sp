@@ -37,7 +37,7 @@ XC2  ngate vss   cap_cmim w=37u l=37u                      $ 2 pF
 XM5  kick  vss   vdd   vdd sg13_lv_pmos w=0.5u  l=10u ng=1  $ about 2 uA, lifts kick with no current
 XM23 kick  pgate vdd   vdd sg13_lv_pmos w=1.25u l=1u ng=1   $ XM4 / 8
 XM6  kick  vgate skick vss sg13_lv_nmos w=2.4u  l=0.13u ng=2 $ half of XM20
-XM22 skick ngate vss   vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ half of XM1, 12 uA running
+XM22 skick ngate vss   vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ half of XM1, would pass 12 uA
 XM7  pgate kick  vss   vss sg13_lv_nmos w=1u    l=1u ng=1   $ weak, so it leaks nothing at ff_85C_1v32
 
 * ----------------------------------------------------------------------------
