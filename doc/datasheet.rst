@@ -149,9 +149,9 @@ corners and best-case passives at the fast ones.
 ============================
 
 Every figure of this section is from the sign-off run of CI on a clean clone
-of commit e1eb00b, with the drawn core of 30 µm by 1 µm switches, the TSPC
-counter and the pads and ESD diodes on the RF outputs. The limit is the specification's where the row is one of
-its rows, and the project's own otherwise. The worst figure is the worst over
+of commit e6ee542, with the drawn core of 30 µm by 1 µm switches, the TSPC
+counter and the pads and ESD diodes on the RF outputs. The limit is the
+specification's where the row is one of its rows, and the project's own otherwise. The worst figure is the worst over
 the five corners, or over the eight mismatch samples at tt. The source column
 marks each figure as follows: extracted is the whole circuit on transistors
 with the extracted mixer core and the schematic LO generator, driver and bias;
@@ -187,12 +187,12 @@ The following table gives the rows of the specification.
      - extracted
    * - Image rejection at −6 dBm, untrimmed
      - ≥ 35 dB
-     - 45.4 dB
+     - 45.3 dB
      - tt, sample 2
      - extracted
    * - LO feedthrough at −6 dBm, untrimmed
      - ≤ −30 dBc
-     - −39.7 dBc
+     - −38.7 dBc
      - tt, sample 2
      - extracted
    * - Supply power
@@ -340,24 +340,22 @@ the budgets that the specification's rows need.
      - model
    * - Model image rejection at −6 dBm
      - ≥ 35 dB
-     - 41.6 dB
+     - 44.2 dB
      - tt, sample 5
      - model
    * - Model LO feedthrough at −6 dBm
      - ≤ −30 dBc
-     - −39.7 dBc
-     - tt, sample 7
+     - −40.4 dBc
+     - tt, sample 3
      - model
 
-The three start-up rows are from the startup bench at the five corners on
-commit 6e6ddb2, which changed the bias block's start-up after the CI run.
-The bench runs the bias with the driver and transconductor gates as its
-loads, under supply ramps of 10 ns, 3 µs, 10 µs, 30 µs and 100 µs, and
+The startup bench runs the bias with the driver and transconductor gates as
+its loads, under supply ramps of 10 ns, 3 µs, 10 µs, 30 µs and 100 µs, and
 released with the supply up from the zero-current state (pgate held at vdd,
 ngate, vgate, vcm and nbias at 0). The whole upconverter with the clocks
 stopped gives the same cases within 0.25 µs of every ramp and within 0.48
-to 1.15 µs of the release (`make startup-top`, extracted core, same
-commit).
+to 1.15 µs of the release (`make startup-top`, extracted core, commit
+6e6ddb2, whose circuits are those of the CI run).
 
 The following table gives the whole circuit's main figures at each corner.
 
@@ -808,10 +806,6 @@ The following rows stay open in signoff/pending, each with its best figure.
    * - driver_degeneration
      - The output driver carries no source degeneration, so its gain
        follows mobility (design review, F20).
-   * - ci_cpu_budget
-     - The CI run of commit e1eb00b took 209 CPU-minutes against 200, as
-       the TSPC counter adds 17 transistors to every whole-circuit
-       transient. No cut has been run through CI yet.
 
 Other limitations are as follows. The LO generator, driver and bias are
 simulated as schematics with estimated wire loads. The noise figures are

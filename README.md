@@ -41,16 +41,16 @@ shown once on signoff's own extraction with resistance by the wiring bench
 ## 1 Results
 
 All figures are from the sign-off run of CI (`.ci/run`, which runs `make
-check`) on a clean clone of commit e1eb00b, with the pads and ESD diodes on
+check`) on a clean clone of commit e6ee542, with the pads and ESD diodes on
 rf_p and rf_n. The mixer core is the drawn layout with 30 µm by 1 µm
 switches, extracted with its fingers merged, and the LO generator, driver and
 bias are schematics. Every configuration ends in SIGNOFF OPEN or PASS, and
-every binding row is met at every corner. That run took 43 minutes on 8 cores
-and 209 CPU-minutes (205.1 user and 4.0 system of the children from `times`),
-over the budget of 200, which signoff/pending lists. The commits after it
-change documents, the pending list's text and the plots, and record runs made
-on its circuits (the 3fLO - fBB split and the solver reference). The
-datasheet (doc/datasheet.rst) gives the figures by row, with the model's.
+every binding row is met at every corner. That run took 35 minutes on 8 cores
+and 176.7 CPU-minutes (174.4 user and 2.3 system of the children from
+`times`), within the budget of 200. The commit after it changes one comment
+in circuits/bias.sp, with the planted start-up fault's context, and the
+documents. The datasheet (doc/datasheet.rst) gives the figures by row, with
+the model's.
 
 The whole upconverter gives the following figures in the tone bench.
 
@@ -70,8 +70,8 @@ with a reltol 1e-4, 2 ps run, are in doc/solver_settings.md. CIM3 below
 -65 dBc is read with a 3.5 dB tolerance there. On the circuits of commit
 e1eb00b every tone figure at tt lies within that tolerance of the reference
 run, CIM3 by 0.5 dB and 3fLO - fBB by 0.22 dB. The eight
-mismatch samples of the imbalance bench at tt give an image rejection of 45.4
-to 58.5 dB (limit at least 35 dB) and an LO feedthrough of -46.4 to -39.7 dBc
+mismatch samples of the imbalance bench at tt give an image rejection of 45.3
+to 58.4 dB (limit at least 35 dB) and an LO feedthrough of -46.5 to -38.7 dBc
 (limit at most -30 dBc).
 
 The LO generator bench, with the drawn core as its load, gives the following
@@ -97,7 +97,7 @@ figures, the margins being the worst over the three cases.
 |---|---|---|---|---|---|---|
 | Core gain (dB) | -7.25 | -6.64 | -8.53 | -7.69 | -6.06 | |
 | Driver gain (dB) | 17.00 | 16.32 | 15.66 | 17.78 | 18.46 | |
-| Core CIM3 at -6 dBm (dBc) | -70.4 | -68.2 | -63.4 | -73.8 | -77.5 | at most -50 |
+| Core CIM3 at -6 dBm (dBc) | -70.4 | -68.2 | -63.4 | -73.8 | -77.6 | at most -50 |
 | Core 3fLO - fBB (dBc) | -47.4 | -48.0 | -45.8 | -46.0 | -48.8 | |
 | Switch VDS - VDSAT (V) | 0.115 | 0.206 | 0.089 | 0.033 | 0.119 | at least 0 |
 | Dump half VDS - VDSAT (V) | 0.109 | 0.199 | 0.081 | 0.027 | 0.114 | at least 0 |
@@ -125,8 +125,8 @@ note "3fLO - fBB of the LO generator against bench lines"). A dump half gives
 10.7 kOhm at tt against the project's 25 kOhm, which stays pending, and does
 not decide 3fLO - fBB. The reference current settles within 0.27 us of
 supply ramps from 10 ns to 100 us, and within 1.06 us of a release from the
-zero-current state with the supply up (limit 2 us, startup bench at the five
-corners on commit 6e6ddb2, schematic), and the vcm loop has 22.2 to 24.1 dB
+zero-current state with the supply up (limit 2 us, startup bench,
+schematic), and the vcm loop has 22.2 to 24.1 dB
 of loop gain and 91 to 93 degrees of phase margin over the corners. The drawn
 core is 65,398 um2 (543.8 um by 120.3 um), clean in the kit's KLayout DRC and
 matched in LVS. The block benches at the crossings of the ranges are in
@@ -142,7 +142,7 @@ benches/model_lo.sp): the transconductors' transfer under switching, each
 path's steering from the core's short-circuit output current, the LO
 crossings, the load and driver responses, the driver's compression and the
 output noise from .noise. At tt it also runs the whole circuit on transistors
-for one step near -6 dBm, and in the CI run of commit e1eb00b its CIM3 there
+for one step near -6 dBm, and in the CI run of commit e6ee542 its CIM3 there
 stands 2.07 dB from the transistors' (extracted core, limit 3 dB). Its worst
 CIM3 at -6 dBm over the corners is -65.6 dBc at sf_85C_1v08. Its figures at every corner, its
 LTE-20 ACLR and EVM and its noise estimate are in the datasheet

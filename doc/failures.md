@@ -331,7 +331,15 @@ counter has 147 transistors in the generator against 130 for the latch ring,
 and every whole-circuit transient pays for them at every corner and sample.
 The core bench at reltol 1e-3 (one `signoff sim` at tt) ran 2 of its 4
 transients in 4.3 minutes, no faster than at 1e-4, because its 2 ps step
-bounds the step count, so it was stopped and the setting kept. Not fixed.
+bounds the step count, so it was stopped and the setting kept.
+
+The CI run of commit e6ee542, with the same benches, four more start-up
+copies in the startup bench and nothing else running on the machine, took
+176.7 CPU-minutes (174.4 user and 2.3 system, 35 minutes on 8 cores). The two
+runs differ by 32 CPU-minutes for nearly the same work, and the one known
+difference is that line-driver runs of the split bench shared the machine
+during the run of e1eb00b. No bench was cut. The budget is met by that run, with 23 CPU-minutes to
+spare, and the row left the pending list.
 
 ## 5 LO generator
 
