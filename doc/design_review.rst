@@ -460,7 +460,7 @@ degeneration (F20) are the output stage's work and are not fixed yet.
        lo3_stretch at every corner and the split bench (make lo3-split).
    * - B1
      - Starved cascodes held the reference off 3.4 us after a 10 us ramp,
-       and for good from the zero-current state.
+       and for good from the zero-current state (startup bench, fbcc06e).
      - Serious
      - The kick compares a cascoded copy of XM1 with XM4.
      - startup_ramp3, 10 and 30 and startup_zero rows.

@@ -51,13 +51,13 @@ class RecordError(RuntimeError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_span(path, zero_start=False):
+def read_span(path):
     try:
         words = Path(path).read_text().split()
         ramp_end, stop = (float(word) for word in words)
     except (OSError, ValueError) as error:
         raise RecordError(f"{path}: no ramp end and stop time ({error})") from None
-    if not (0 <= ramp_end if zero_start else 0 < ramp_end) or not ramp_end < stop:
+    if not 0 <= ramp_end < stop:
         raise RecordError(f"{path}: ramp end {ramp_end} and stop {stop} are out of order")
     return ramp_end, stop
 
@@ -166,14 +166,10 @@ def main(argv=None):
         if not folder.name or not corner:
             raise RecordError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
         expected = expected_current(corner, reference)
-        if top:
-            start, stop = read_span(folder / TOP_SPAN, zero_start=True)
-            time, supplies, currents = read_record(folder / TOP_RECORD, stop, copies=1)
-            copies = (("upconverter", "settle_us", start > 0),)
-        else:
-            start, stop = read_span(folder / SPAN)
-            time, supplies, currents = read_record(folder / RECORD, stop)
-            copies = COPIES
+        record, span = (TOP_RECORD, TOP_SPAN) if top else (RECORD, SPAN)
+        start, stop = read_span(folder / span)
+        copies = (("upconverter", "settle_us", start > 0),) if top else COPIES
+        time, supplies, currents = read_record(folder / record, stop, len(copies))
         figures, notes = settle_us(time, supplies, currents, expected, start, copies)
     except RecordError as error:
         print(f"startup_post failed: {error}", file=sys.stderr)
